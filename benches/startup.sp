@@ -1,0 +1,41 @@
+* bias start-up after a 10 us VBAT ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/bias.sp
+.param vdd=1.8
+
+* battery ramp through its source impedance
+vbat_source bat_source 0 pwl(0 0 10u {vdd})
+rbat bat_source vbat 0.5
+cbat vbat 0 1u
+
+xbias vbat 0 ib_hyst ib_ontime ib_zcd bias
+
+* diode-connected pfet loads as in the blocks
+xload_hyst ib_hyst ib_hyst vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vsense_ontime ib_ontime ontime_load 0
+xload_ontime ontime_load ontime_load vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+set num_threads=1
+save i(vsense_ontime) i(vbat_source) v(vbat)
+tran 20n 300u
+
+* final current from the last 20 us, then the last exit from the 5% band
+meas tran i_final avg i(vsense_ontime) from=280u to=300u
+let band = abs(i(vsense_ontime)-i_final)-0.05*abs(i_final)
+let t_settle = -1
+meas tran t_settle when band=0 cross=last
+if t_settle > 0
+  let settle_us = 1e6*t_settle
+  echo "settle_us = $&settle_us"
+else
+  echo "settle_us measure failed"
+end
+let ib_ontime_na = -1e9*i_final
+echo "ib_ontime_na = $&ib_ontime_na"
+meas tran i_bat avg i(vbat_source) from=280u to=300u
+let ibat_na = -1e9*i_bat
+echo "ibat_na = $&ibat_na"
+.endc
+.end

@@ -1,0 +1,170 @@
+* ramp current source
+* SENSE is the amplifier input and FORCE the top of RT. They are joined in ontime
+* and kept apart here so that the loop can be broken in its own testbench.
+.subckt ontime_source VIN SENSE FORCE RAMPOUT VBAT VSS BIAS
+
+* bias diode
+* 5 units of 10 na at l=2: vsg 0.86 v, below the table's 0.90 v for 6.5 na/um (pfet table, l=2)
+* because a 1 um pfet carries more current per um than the table's 5 um one. Every copy uses
+* the same unit width for that reason.
+xmbias BIAS BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier tail
+* 20 na, 2 of the 5 units of the bias diode
+xmtail tail BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair
+* l=0.15 for its low threshold: vsg 0.36 v at 2.5 na/um (pfet table, l=0.15 vgs 0.40 gives 11 na/um),
+* so the tail keeps 0.5 v at vin 0.5 v and vbat 1.6 v, slow and cold
+xminm left SENSE tail VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xminp right VIN tail VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nmos loads and mirrors
+* 10 na at 1.25 na/um, l=1: vgs about 0.37 v, gm/gds 140 (nfet table, l=1 vgs 0.36)
+xmloadl left left VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmloadr right right VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsink OUT left VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmturn turn right VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pmos output mirror
+* 10 na at 24 na/um, l=2: vsg 0.85 v, near the force device's 0.93 v, so the two nmos mirror
+* outputs see nearly equal vds (pfet table, l=2 vgs 0.96 gives 19 na/um)
+xmturnd turn turn VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmsource OUT turn VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* dominant pole
+* 2 pf to vbat puts the unity-gain frequency at 70 to 100 khz, below the pole of RT, and
+* holds OUT still when the ramp branch switches
+xcout OUT VBAT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* force device and its tenfold copy
+* 100 na at 67 na/um, l=1: vsg 0.93 v, gm/id 17, gm/gds 530 (pfet table, l=1 vgs 0.98 gives 80 na/um)
+xmforce fdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcopy cdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* cascodes from the bias pin
+* l=0.15 for its low threshold: vsg 0.60 v at 100 na (pfet table, l=0.15 vgs 0.64 gives 0.37 ua/um),
+* which leaves about 0.25 v (0.14 v at slow_cold) across the force device and its copy.
+* The copy's drain then moves by that much instead of vbat when the ramp switch closes.
+xmcasf FORCE BIAS fdrain VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcasc RAMPOUT BIAS cdrain VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* RT
+* 8 segments of 0.35 x 500 um, 3.99 mohm at tt
+xrt1 FORCE rt1 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrt2 rt1 rt2 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrt3 rt2 rt3 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrt4 rt3 rt4 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrt5 rt4 rt5 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrt6 rt5 rt6 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrt7 rt6 rt7 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrt8 rt7 VSS VSS sky130_fd_pr__res_high_po_0p35 l=500
+.ends ontime_source
+
+.subckt ontime VIN VBAT VSS IBIAS START DONE TRIM3 TRIM2 TRIM1 TRIM0
+
+* ramp current
+xsource VIN vr vr rampout VBAT VSS IBIAS ontime_source
+
+* threshold
+* The bias current is ptat over its own res_high_po resistor, so its product with RV is ptat
+* (+3.3e-3/K). RT and RV are both res_high_po (+0.55e-3/K), and ipk = ct vth rt / (10 l) is flat
+* when vth falls by 0.55e-3/K. 0.22 v across RV plus the nfet diode (0.42 v, -1.1 mv/K) gives
+* that. The diode alone shifts vth with process, by +1.8% at ss and -1.5% at ff, on top of
+* the trim that RT and CT need.
+* 50 na copy of the bias diode
+xmvth vth IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 9 segments of RT's own size, 4.49 mohm
+xrv1 vth rv1 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv2 rv1 rv2 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv3 rv2 rv3 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv4 rv3 rv4 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv5 rv4 rv5 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv6 rv5 rv6 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv7 rv6 rv7 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv8 rv7 rv8 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrv9 rv8 vgate VSS sky130_fd_pr__res_high_po_0p35 l=500
+* 50 na at 5 na/um, l=1: vgs 0.42 v (nfet table, l=1 vgs 0.42 gives 5.5 na/um)
+xmvdiode vgate vgate VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* holds vth against the comparator's kick, 1 pf
+xcvth vth VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* start buffers
+* minimum inverters, fanout below 4 (inverter delay table, 45 and 60 ps)
+xmstartbn startb START VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmstartbp startb START VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmstartdn startd startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmstartdp startd startb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ramp switch and reset
+* Both are minimum nfets with opposite gates, so their channel charges into the ramp partly cancel.
+xmswitch rampout startd ramp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* reset: 2 um, about 0.6 ns with CT, so the ramp is empty well inside the reset timer
+xmreset ramp startb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CT, fixed part
+xct ramp VSS sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
+
+* trim bank
+* 4.37 um unit square, 40.8 fF, 4.5% of CT at code 6. Lengths keep the area binary.
+* switches: 3 kohm at most, 1 ns with the largest bit
+xctrim0 ramp bottom0 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37
+xctrim1 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=8.89
+xctrim2 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=17.93
+xctrim3 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=36.01
+xmtrim0 bottom0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtrim1 bottom1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtrim2 bottom2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtrim3 bottom3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* comparator bias
+* The comparator runs only while START is high. Its current comes from a resistor rather than
+* from IBIAS because switching a 40x copy of the bias diode kicks every mirror on that pin.
+* about 0.5 ua at 0.5 ua/um, l=0.5: vsg 1.0 v (pfet table, l=0.5 vgs 1.02 gives 0.54 ua/um)
+xmcbias cbias cbias VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrcbias1 cbias rcb1 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrcbias2 rcb1 rcb2 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xrcbias3 rcb2 rcb3 VSS sky130_fd_pr__res_high_po_0p35 l=500
+xmcbiason rcb3 startd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* comparator first stage
+* tail, four widths of the bias diode
+xmctail ctail cbias VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l=0.15 for its low threshold: vsg about 0.6 v at 0.2 ua/um, so the tail keeps 0.3 v at
+* vbat 1.6 v with vth 0.65 v (pfet table, l=0.15 vgs 0.58 gives 0.15 ua/um)
+xmcramp cleft ramp ctail VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcvth cmid vth ctail VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* about 1 ua at 0.5 ua/um, l=0.5: vgs near 0.61 v (nfet table, l=0.5 vgs 0.60 gives 0.39 ua/um)
+xmcloadl cleft cleft VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcloadr cmid cleft VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcclear cmid startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* comparator second stage
+* a copy of the load against the bias current, a quarter of the tail. It trips slightly
+* before balance and the trim absorbs that.
+xmcgain cout cmid VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcpull cout cbias VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcpreset cout startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset timer
+* x rises about 10 ns after START falls and falls at once when START rises. DONE waits for it,
+* so a packet can never start on a ramp that has not been emptied.
+* 0.42/4 pmos, about 2 ua into 20 fF (pfet table, l=4 at 1.8 v gives 4.8 ua/um)
+xmtimerp xslow startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtimern xslow startd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xctimer xslow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xmtimerbn xb xslow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmtimerbp xb xslow VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtimern2 x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtimerp2 x xb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* done gate
+* DONE = not (START and cout, or x). At START rising the first term is up before x falls, so
+* DONE cannot glitch high at the start of a packet. Series devices twice the size.
+xmdonen1 DONE startd dn1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmdonen2 dn1 cout VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmdonen3 DONE x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmdonep1 dp1 startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmdonep2 dp1 cout VBAT VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmdonep3 DONE x dp1 VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+.ends ontime

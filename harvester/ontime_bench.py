@@ -1,0 +1,36 @@
+"""Peak-current bench: on-time code trimmed at 27 C for the corner's process, then packets at the corner."""
+import os
+import sys
+
+from harvester import packets, spice
+from harvester.trim import nearest_code
+from harvester.waveform import MeasurementError
+
+TARGET_MA = 5.0
+TRIM_VIN = 0.4
+
+
+def main():
+    run = packets.corner()
+    vin = float(os.environ.get("SIGNOFF_VIN", TRIM_VIN))
+    trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
+
+    def peak(code):
+        figures = packets.run_packets(run["folder"], f"trim_code{code}", trim_header, TRIM_VIN, code, 8)
+        return figures["ipk_ma"][0]
+
+    code, trimmed, trials = nearest_code(peak, TARGET_MA)
+    for tried, value in sorted(trials.items()):
+        print(f"trial code {tried}: {value:.4f} mA")
+
+    figures = packets.run_packets(run["folder"], "corner", spice.header(run["header"]), vin, code, 8)
+    print(f"ton_code = {code}")
+    print(f"ipk_trim_ma = {trimmed:.6g}")
+    print(f"ipk_ma = {figures['ipk_ma'][0]:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"ontime: {error}")

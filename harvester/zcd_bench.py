@@ -1,0 +1,48 @@
+"""Detector bench: code trimmed at 27 C and 1.80 V for each sample, then frozen at the corner.
+
+Each trial is a real energize into drain from idle, a single packet and a packet after a
+holdoff, so the detector's bias lines start as they do in use.
+"""
+import sys
+
+from harvester import packets, spice
+from harvester.trim import nearest_code
+from harvester.waveform import MeasurementError
+
+TARGET_MA = 0.2
+VIN = 0.4
+TON_CODE = 6
+MID_SCALE = 8
+
+
+def turn_off_currents(run, name, header_text, code):
+    single = packets.run_packets(run["folder"], f"{name}_single", header_text, VIN, TON_CODE, code)
+    pair = packets.run_packets(run["folder"], f"{name}_pair", header_text, VIN, TON_CODE, code, packets=2)
+    return single["ioff_ma"] + pair["ioff_ma"]
+
+
+def main():
+    run = packets.corner()
+    trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
+
+    def current(code):
+        return packets.mean(turn_off_currents(run, f"trim_code{code}", trim_header, code))
+
+    code, trimmed, trials = nearest_code(current, TARGET_MA, increasing=None)
+    for tried, value in sorted(trials.items()):
+        print(f"trial code {tried}: {value:.4f} mA")
+
+    corner_header = spice.header(run["header"])
+    print(f"zcd_code = {code}")
+    print(f"ioff_trim_ma = {trimmed:.6g}")
+    for value in turn_off_currents(run, "corner", corner_header, code):
+        print(f"ioff_ma = {value:.6g}")
+    for value in turn_off_currents(run, "untrimmed", corner_header, MID_SCALE):
+        print(f"ioff_untrimmed_ma = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"zcd: {error}")

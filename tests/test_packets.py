@@ -1,0 +1,34 @@
+import numpy as np
+import pytest
+
+from harvester.packets import packet_figures
+from harvester.waveform import MeasurementError
+
+
+def two_packets(second=True):
+    time = np.arange(0, 4e-6, 1e-9)
+    il = np.zeros_like(time)
+    mn_on = np.zeros_like(time)
+    gate = np.zeros_like(time)
+    for start, peak, ioff in [(0.5e-6, 5e-3, 0.3e-3), (2.5e-6, 4.5e-3, -0.1e-3)][: 2 if second else 1]:
+        rise = (time >= start) & (time < start + 0.6e-6)
+        il[rise] = peak * (time[rise] - start) / 0.6e-6
+        fall = (time >= start + 0.6e-6) & (time < start + 0.8e-6)
+        il[fall] = peak + (ioff - peak) * (time[fall] - start - 0.6e-6) / 0.2e-6
+        il[(time >= start + 0.8e-6) & (time < start + 0.85e-6)] = ioff
+        mn_on[rise] = 1.8
+        gate[(time >= start + 0.8e-6) & (time < start + 1.5e-6)] = 1.8
+    return {"time": time, "il": il, "mn_on": mn_on, "gate": gate}
+
+
+def test_peak_and_turn_off_current_of_each_packet():
+    figures = packet_figures(two_packets(), 2)
+    assert figures["ipk_ma"] == pytest.approx([5.0, 4.5], abs=0.02)
+    assert figures["ioff_ma"] == pytest.approx([0.3, -0.1], abs=0.05)
+
+
+def test_packet_count_must_match():
+    with pytest.raises(MeasurementError):
+        packet_figures(two_packets(), 1)
+    with pytest.raises(MeasurementError):
+        packet_figures(two_packets(second=False), 2)

@@ -1,0 +1,67 @@
+import numpy as np
+import pytest
+
+from harvester.waveform import MeasurementError, crossings, integral, mean, read_wrdata, time_beyond
+
+
+def test_crossings_find_each_direction():
+    time = np.linspace(0, 4, 4001)
+    wave = np.sin(2 * np.pi * time)
+    assert crossings(time, wave, 0.5) == pytest.approx([1 / 12, 1 + 1 / 12, 2 + 1 / 12, 3 + 1 / 12], abs=1e-4)
+    assert crossings(time, wave, 0.5, rising=False) == pytest.approx([5 / 12, 1 + 5 / 12, 2 + 5 / 12, 3 + 5 / 12],
+                                                                      abs=1e-4)
+
+
+def test_crossing_is_interpolated_between_samples():
+    time = np.array([0.0, 1.0, 2.0])
+    assert crossings(time, np.array([0.0, 0.0, 4.0]), 1.0) == pytest.approx([1.25])
+    assert len(crossings(time, np.array([0.0, 0.0, 4.0]), 1.0, rising=False)) == 0
+
+
+def test_mean_of_ramp_and_partial_window():
+    time = np.linspace(0, 10, 11)
+    assert mean(time, 2 * time, 0, 10) == pytest.approx(10)
+    assert mean(time, 2 * time, 2.5, 7.5) == pytest.approx(10)
+    assert integral(time, np.full_like(time, 3.0), 1, 3) == pytest.approx(6)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 1, 5)
+    with pytest.raises(MeasurementError):
+        integral(time, time, 0.5, 2)
+
+
+def test_time_beyond_counts_both_signs():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, -4.0, 0.0])
+    # above 1 from 0.5 to 1.5, below -1 from 2.25 to 3.75
+    assert time_beyond(time, values, 1.0) == pytest.approx(1.0 + 1.5)
+    assert time_beyond(time, -values, 1.0) == pytest.approx(2.5)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1 3 4\n 2 5 6\n")
+    columns = read_wrdata(path, ["a", "b"])
+    assert list(columns["b"]) == [2, 4, 6]
+    assert list(columns["time"]) == [0, 1, 2]
+
+
+@pytest.mark.parametrize("text", [
+    " time v(a) v(b)\n 0 1 2\n 1 3\n",
+    " time v(a)\n 0 1\n 1 3\n",
+    " time v(a) v(b)\n 0 1 2\n 1 nan 4\n",
+    " time v(a) v(b)\n 0 1 2\n 1 x 4\n",
+    " time v(a) v(b)\n",
+    " time v(a) v(b)\n 1 1 2\n 0 3 4\n",
+])
+def test_read_wrdata_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "absent.txt", ["a"])
