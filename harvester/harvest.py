@@ -11,7 +11,17 @@ SETTLE_EDGES = 3
 WINDOW_EDGES = 20
 STRESS_LIMIT = 1.95
 
-VECTORS = ["vin", "cell", "bat", "ibat", "il", "fire", "mn_on", "mp_on"]
+VECTORS = ["vin", "cell", "bat", "ibat", "il", "fire", "mn_on", "mp_on",
+           "lx", "vbat", "mn_gate", "mp_gate", "damp_gate", "damp_drain", "zcd_bias", "zcd_a", "zcd_b"]
+
+# drain, gate, source and body of each device whose voltages are watched
+DEVICES = {
+    "mn": ("lx", "mn_gate", "gnd", "gnd"),
+    "mp": ("lx", "mp_gate", "vbat", "vbat"),
+    "damp": ("damp_drain", "damp_gate", "vin", "gnd"),
+    "zcd_ref": ("zcd_a", "zcd_bias", "vbat", "vbat"),
+    "zcd_sense": ("zcd_b", "zcd_bias", "lx", "vbat"),
+}
 
 
 def packet_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGES):
@@ -88,7 +98,9 @@ def print_figures(figures, stream=sys.stdout):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     columns = read_wrdata(os.path.join(folder, "harvest.txt"), VECTORS)
+    columns["gnd"] = columns["time"] * 0
     print_figures(packet_figures(columns))
+    print_figures(stress_figures(columns, DEVICES))
 
 
 if __name__ == "__main__":

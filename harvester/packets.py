@@ -38,7 +38,7 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save i(lcoil) v(xh.mn_on) {gate}",
-        f"tran 0.2n {stop}",
+        f"tran 2n {stop}",
         f"wrdata packets.txt i(lcoil) v(xh.mn_on) {gate}",
         ".endc",
         ".end",

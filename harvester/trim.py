@@ -24,18 +24,16 @@ def nearest_code(measure, target, codes=16, increasing=True):
     def below(code):
         return (figure(code) < target) == increasing
 
-    low, high = 0, codes - 1
-    if below(high):
-        return high, figure(high), trials
-    if not below(low):
-        return low, figure(low), trials
+    # the virtual codes -1 and codes bracket every target, so no end is simulated unless needed
+    low, high = -1, codes
     while high - low > 1:
         middle = (low + high) // 2
         if below(middle):
             low = middle
         else:
             high = middle
-    best = min((low, high), key=lambda code: abs(figure(code) - target))
-    if figure(low) == figure(high):
+    candidates = [code for code in (low, high) if 0 <= code < codes]
+    if len(candidates) == 2 and figure(low) == figure(high):
         raise MeasurementError(f"codes {low} and {high} give the same figure {figure(low):g}")
+    best = min(candidates, key=lambda code: abs(figure(code) - target))
     return best, figure(best), trials

@@ -1,7 +1,7 @@
 """Detector bench: code trimmed at 27 C and 1.80 V for each sample, then frozen at the corner.
 
-Each trial is a real energize into drain from idle, a single packet and a packet after a
-holdoff, so the detector's bias lines start as they do in use.
+Each trial is a real energize into drain from idle followed by a packet after a holdoff, so
+the detector's bias lines start as they do in use.
 """
 import sys
 
@@ -16,9 +16,8 @@ MID_SCALE = 8
 
 
 def turn_off_currents(run, name, header_text, code):
-    single = packets.run_packets(run["folder"], f"{name}_single", header_text, VIN, TON_CODE, code)
-    pair = packets.run_packets(run["folder"], f"{name}_pair", header_text, VIN, TON_CODE, code, packets=2)
-    return single["ioff_ma"] + pair["ioff_ma"]
+    """The first packet starts from idle, the second follows a holdoff."""
+    return packets.run_packets(run["folder"], name, header_text, VIN, TON_CODE, code, packets=2)["ioff_ma"]
 
 
 def main():
@@ -28,7 +27,8 @@ def main():
     def current(code):
         return packets.mean(turn_off_currents(run, f"trim_code{code}", trim_header, code))
 
-    code, trimmed, trials = nearest_code(current, TARGET_MA, increasing=None)
+    # a higher code trips later, so the current at turn-off falls with the code
+    code, trimmed, trials = nearest_code(current, TARGET_MA, increasing=False)
     for tried, value in sorted(trials.items()):
         print(f"trial code {tried}: {value:.4f} mA")
 
