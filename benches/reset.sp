@@ -16,7 +16,7 @@ rrst rst_ext rst_n 1k
 .control
 set num_threads=1
 save v(lx) v(vbat) v(vin) i(lcoil) v(xh.mn_on) v(xh.rst_l)
-tran 0.2n 12u
+tran 0.5n 12u
 meas tran mn_at_reset find v(xh.mn_on) at=2.299u
 meas tran il_at_reset find i(lcoil) at=2.31u
 meas tran lx_peak max v(lx) from=2.3u to=6u

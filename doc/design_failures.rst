@@ -26,7 +26,10 @@ Two packets for every comparator event
    longer than a packet plus the one on-time holdoff. Fire was still high when the holdoff
    re-armed the sequencer, so a second packet followed every event.
    Fix: the comparator's falling delay is now a requirement of its own, below the packet plus
-   one on-time at every corner (design review, finding 11).
+   one on-time at every corner (design review, finding 11). Its tail and sink reference carry
+   three times the current (230 nA tail) at the same device ratios, and the gain-stage load is
+   four times its mirror. Fire now falls 1.22 us after the packet starts and the holdoff ends at
+   1.34 us (harvest, tt). Idle current rose from 0.57 to 0.78 uA (idle, tt).
 
 Short second packet
    Cause: DONE was gated by START, so it fell within a nanosecond of START falling and the
@@ -115,9 +118,18 @@ Comparator that never tripped
    Fix: equal unit devices.
 
 Hysteresis spread under mismatch
-   Cause: the 1 um^2 latch loads gave a hysteresis sigma of 3.2 mV (40 samples, tt), with 10
-   of 40 parts above 9.25 mV.
-   Fix: see the comparator entry of the datasheet for the resized latch.
+   Cause: the 1 um^2 latch loads gave a hysteresis sigma of 3.2 mV (40 samples of the block
+   bench, tt), with 10 of 40 parts above 9.25 mV. Copies made with m= in the tail, the sinks
+   and the bias diode each drew one mismatch sample, which added about 1.2 mV.
+   Fix: cross devices at twice the diodes, sinks taking about 89% of each side's current, and
+   every matched device one instance. The 40 samples then gave a hysteresis of 3.0 to 8.9 mV
+   with a sigma of 1.33 mV, and a trip-window centre sigma of 1.69 mV (block bench, tt, before
+   the tail current was tripled for speed, so this run must be repeated).
+
+Larger latch devices too slow
+   Cause: at 2 um by 2 um the rising delay went from 2.5 to 4.4 us, because the off node must
+   charge while the input ramps slowly.
+   Fix: the latch stays at 1 um^2 and the robustness comes from the ratio and the sink share.
 
 Bias cascode refused by the models
    Cause: no model bin covers a 30 um long device.

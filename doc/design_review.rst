@@ -101,6 +101,8 @@ where a row fails at a corner or for a share of parts.
        on-time ramp also started before the one-shot had emptied its capacitor.
      - high
      - The falling delay of the hysteretic comparator must stay below the packet plus one
-       on-time at every corner. DONE falls only after a reset timer has let the ramp empty.
-     - Harvest row one_packet_per_event. See the design failures for the state of the
-       comparator fix.
+       on-time at every corner, so its tail current was tripled (230 nA). DONE falls only
+       after a reset timer has let the ramp empty.
+     - Harvest row one_packet_per_event at every corner. At typical fire falls 1.22 us after
+       the packet starts, 0.12 us before the holdoff ends (harvest, tt), so the margin at the
+       other corners is still to be shown.

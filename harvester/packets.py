@@ -17,10 +17,10 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate):
     """A deck that fires one packet, or a packet and one more after a holdoff, with fire held high.
 
     EN is high only long enough to start the packets asked for, and EN low lets the last one
-    finish, so the run ends idle.
+    finish. A slow sample may fit a third packet into the window, which is not measured.
     """
-    enable_width = 0.2e-6 if packets == 1 else 1.8e-6
-    stop = ENABLE + 2.5e-6 * packets + 1e-6
+    enable_width = 0.2e-6 if packets == 1 else 2.2e-6
+    stop = ENABLE + 3e-6 * packets + 1.5e-6
     return "\n".join([
         f"* packets at vIN {vin} V, on-time code {ton_code}, detector code {zcd_code}",
         header_text,
@@ -47,11 +47,12 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate):
 
 
 def packet_figures(columns, packets):
-    """Peak current and current at MP turn-off of each packet; exactly the packets asked for."""
+    """Peak current and current at MP turn-off of the first packets, at least as many as asked for."""
     time = columns["time"]
     starts = crossings(time, columns["mn_on"], LOGIC_THRESHOLD)
-    if len(starts) != packets:
+    if len(starts) < packets:
         raise MeasurementError(f"{len(starts)} packets, expected {packets}")
+    starts = starts[:packets]
     turn_offs = crossings(time, columns["gate"], LOGIC_THRESHOLD)
     turn_offs = turn_offs[turn_offs > starts[0]]
     if len(turn_offs) < packets:

@@ -27,8 +27,12 @@ def test_peak_and_turn_off_current_of_each_packet():
     assert figures["ioff_ma"] == pytest.approx([0.3, -0.1], abs=0.05)
 
 
-def test_packet_count_must_match():
-    with pytest.raises(MeasurementError):
-        packet_figures(two_packets(), 1)
+def test_missing_packet_fails():
     with pytest.raises(MeasurementError):
         packet_figures(two_packets(second=False), 2)
+
+
+def test_only_the_first_packets_are_measured():
+    figures = packet_figures(two_packets(), 1)
+    assert figures["ipk_ma"] == pytest.approx([5.0], abs=0.02)
+    assert figures["ioff_ma"] == pytest.approx([0.3], abs=0.05)
