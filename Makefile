@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl harvest test pytest signoff sequencer tables clean
+.PHONY: all setup rtl harvest test pytest signoff sequencer tables plots clean
 
 all: rtl
 
@@ -35,6 +35,11 @@ test: setup rtl pytest signoff
 
 tables:
 	$(PYTHON) tables/device_tables.py
+
+# figures of the datasheet, from the last harvest run at typical
+plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plot_harvest.py build/signoff/harvester.sim.harvest/spec/harvest/tt doc/harvest_tt.png
 
 clean:
 	rm -rf build

@@ -48,10 +48,10 @@ upper trip point less half the droop of a packet, lands on VREF.
 Trims
 -----
 
-The on-time has a 4-bit capacitor trim in 4.5% steps, with the typical process at code 6, because
-res_high_po and the MIM capacitor move by up to +31% and -21% together across the process
-corners. The zero-current detector has a 4-bit offset trim with code 8 at mid-scale, because
-1 mV of offset is 0.27 mA of inductor current at MP's lowest resistance.
+The on-time has a 4-bit capacitor trim in 4.5% steps, centred on code 6 (the typical process
+trims to code 7), because res_high_po and the MIM capacitor move by up to +31% and -21% together
+across the process corners. The zero-current detector has a 4-bit offset trim with code 8 at
+mid-scale, because 1 mV of offset is 0.27 mA of inductor current at MP's lowest resistance.
 
 Bias
 ----

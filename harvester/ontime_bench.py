@@ -1,10 +1,8 @@
 """Peak-current bench: on-time code trimmed at 27 C for the corner's process, then packets at the corner."""
 import os
-import sys
 
 from harvester import packets, spice
 from harvester.trim import nearest_code
-from harvester.waveform import MeasurementError
 
 TARGET_MA = 5.0
 TRIM_VIN = 0.4
@@ -30,7 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"ontime: {error}")
+    spice.command(main, "ontime")

@@ -19,7 +19,7 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate):
     EN is high only long enough to start the packets asked for, and EN low lets the last one
     finish. A slow sample may fit a third packet into the window, which is not measured.
     """
-    enable_width = 0.2e-6 if packets == 1 else 2.2e-6
+    enable_width = 0.2e-6 if packets == 1 else 3.0e-6
     stop = ENABLE + 3e-6 * packets + 1.5e-6
     return "\n".join([
         f"* packets at vIN {vin} V, on-time code {ton_code}, detector code {zcd_code}",

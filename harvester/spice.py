@@ -2,6 +2,7 @@
 import os
 import re
 import subprocess
+import sys
 
 from harvester.waveform import MeasurementError
 
@@ -70,3 +71,11 @@ def single(figures, name):
     if not values or len(values) != 1:
         raise MeasurementError(f"expected one value of {name}, got {values}")
     return values[0]
+
+
+def command(main, name):
+    """Run a command bench; a measurement error ends it with a non-zero status and the reason."""
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"{name}: {error}")

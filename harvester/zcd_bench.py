@@ -3,11 +3,8 @@
 Each trial is a real energize into drain from idle followed by a packet after a holdoff, so
 the detector's bias lines start as they do in use.
 """
-import sys
-
 from harvester import packets, spice
 from harvester.trim import nearest_code
-from harvester.waveform import MeasurementError
 
 TARGET_MA = 0.2
 VIN = 0.4
@@ -42,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"zcd: {error}")
+    spice.command(main, "zcd")

@@ -28,12 +28,27 @@ input power. Every block runs from the battery.
 ## Results
 
 Figures at the typical corner (tt, VBAT 1.80 V, 27 C) from schematic runs of `signoff sim` with
-the sequencer co-simulated in Icarus. Nothing is drawn or extracted yet. The specification's
-limits are those of the locked rows.
+the sequencer co-simulated in Icarus. Nothing is drawn or extracted yet. The limits are the
+specification's. The corners, mismatch, the model and the layout are not finished: what still
+fails is listed in signoff/pending, and the datasheet (doc/datasheet.rst) gives the corner
+figures measured so far.
+
+![Three packets at 50 uW](doc/harvest_tt.png)
 
 | figure | limit | result | run |
 |---|---|---|---|
-RESULTS
+| net power into the battery at 50 uW | at least 30 uW | 43.4 uW | harvest, tt |
+| efficiency | at least 65% | 86.9% | harvest, tt |
+| cell power | 47.5 to 52.5 uW | 49.9 uW | harvest, tt |
+| mean vIN | 0.385 to 0.415 V | 0.3994 V | harvest, tt |
+| vIN ripple | at most 40 mV | 17.5 mV | harvest, tt |
+| packets per comparator event | exactly 1 | 1 | harvest, tt |
+| peak current, vIN 0.3 to 0.5 V, trimmed at 27 C | 4.25 to 5.75 mA | 4.87 to 5.08 mA | ontime, tt |
+| current at MP turn-off, code 8 | -0.4 to +0.8 mA | 0.11 to 0.12 mA (no mismatch) | zcd, tt |
+| idle VBAT current | at most 1.0 uA | 0.78 uA | idle, tt |
+| phase margin of the on-time amplifier | at least 45 deg | 76.7 deg | ontime_loop, tt |
+| bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | startup, tt |
+| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | sequencer |
 
 ## Blocks
 
@@ -58,7 +73,7 @@ RESULTS
 | VREF | input | regulation target, 0.40 V |
 | EN | input | enables packets; a packet in flight completes |
 | RST_N | input | resets the sequencer, opens both switches and closes the damping switch |
-| TON_TRIM[3:0] | input | on-time trim, code 6 at the typical process |
+| TON_TRIM[3:0] | input | on-time trim, 4.5% a step; the typical process trims to code 7 |
 | ZCD_TRIM[3:0] | input | detector offset trim, code 8 at mid-scale |
 
 RST_N must be held low for 200 us after VBAT reaches 1.6 V, so that the bias, the on-time
