@@ -181,10 +181,41 @@ fast_hot (ff, 1.95 V, 70 C, low resistance and capacitance).
      - 1 event, hysteresis 8.6 mV, falling delay 1.48 us
      -
      - hysteretic
+   * - Net battery power at 50 uW, on-time code 6, detector code 8
+     - 43.4 uW
+     - 43.4 uW
+     - 21.5 uW
+     - harvest
+   * - Efficiency
+     - 86.9%
+     - 87.8%
+     - 43.3%
+     - harvest
+   * - Mean VIN, ripple
+     - 0.3994 V, 17.5 mV
+     - 0.3948 V, 29.0 mV
+     - 0.3980 V, 18.0 mV
+     - harvest
+   * - Packets per event
+     - 1
+     - 1
+     - 2
+     - harvest
+   * - Detector code, trimmed at 27 C and 1.80 V (30 samples)
+     - 3 to 14
+     - 3 to 13
+     - 4 to 15 (15 in 16 samples)
+     - zcd
+   * - Current at MP turn-off with that code frozen
+     - 0.08 to 0.34 mA
+     - -1.03 to 0.48 mA
+     - 2.72 to 4.70 mA
+     - zcd
 
-The whole converter at slow_cold and fast_hot runs with the typical trim codes so far. At
-fast_hot it gives two packets for each event and 43% efficiency, so those rows stand on the
-pending list with their reasons.
+The whole converter at slow_cold and fast_hot runs with the typical trim codes so far, so the
+slow_cold packets peak at 6.1 mA. At fast_hot the detector trips several mA early whatever the
+code, MP opens while current still flows, and every event gives two packets. Those rows stand on
+the pending list with their reasons.
 
 Known limitations
 -----------------
