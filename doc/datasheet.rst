@@ -8,7 +8,8 @@ time the cell voltage rises above it. At 50 uW the packet rate is about 68 kHz.
 
 Every figure below comes from schematic simulation in ngspice with the SKY130 models, the
 sequencer co-simulated in Icarus, and estimated wire loads. No block is drawn or extracted yet.
-Each figure names the signoff bench and corner that made it.
+Each figure names the signoff bench and corner that made it, in the whole `signoff run` of the
+configuration signoff/harvester.toml unless it is marked as a block bench or a run by hand.
 
 Operating conditions
 --------------------
@@ -206,9 +207,9 @@ fast_hot (ff, 1.95 V, 70 C, low resistance and capacitance).
      - 3 to 13
      - 4 to 15 (15 in 16 samples)
      - zcd
-   * - Current at MP turn-off with that code frozen
-     - 0.08 to 0.34 mA
-     - -1.03 to 0.48 mA
+   * - Current at MP turn-off with that code frozen (both packets of each sample)
+     - 0.07 to 0.34 mA
+     - -1.05 to 0.48 mA
      - 2.72 to 4.70 mA
      - zcd
 
