@@ -8,7 +8,7 @@ time the cell voltage rises above it. At 50 uW the packet rate is about 68 kHz.
 
 Every figure below comes from schematic simulation in ngspice with the SKY130 models, the
 sequencer co-simulated in Icarus, and estimated wire loads. No block is drawn or extracted yet.
-Each figure names the signoff bench and corner that made it, in the whole `signoff run` of the
+Each figure names the signoff bench and corner that made it, in the whole ``signoff run`` of the
 configuration signoff/harvester.toml unless it is marked as a block bench or a run by hand.
 
 Operating conditions
