@@ -27,8 +27,10 @@ input power. Every block runs from the battery.
 
 ## Results
 
-Figures at the typical corner (tt, VBAT 1.80 V, 27 C) from schematic runs of `signoff sim` with
-the sequencer co-simulated in Icarus. Nothing is drawn or extracted yet. The limits are the
+Figures at the typical corner (tt, VBAT 1.80 V, 27 C) from the schematic, in the whole
+`signoff run` of signoff/harvester.toml on a clean clone, with the sequencer co-simulated in
+Icarus. The detector figure without mismatch comes from `signoff sim` of the zcd bench with
+`--samples 0`. Nothing is drawn or extracted yet. The limits are the
 specification's. The corners, mismatch, the model and the layout are not finished: what still
 fails is listed in signoff/pending, and the datasheet (doc/datasheet.rst) gives the corner
 figures measured so far.
