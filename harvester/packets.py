@@ -1,8 +1,6 @@
 """Single and back-to-back packets of the whole converter from idle, for the trim benches."""
 import os
 
-import numpy as np
-
 from harvester import spice
 from harvester.waveform import MeasurementError, crossings, read_wrdata, sample
 
@@ -80,10 +78,4 @@ def corner():
     return {
         "folder": spice.environment("SIGNOFF_DIR"),
         "header": spice.environment("SIGNOFF_HEADER"),
-        "temp": float(spice.environment("SIGNOFF_TEMP")),
-        "vdd": float(spice.environment("SIGNOFF_VDD")),
     }
-
-
-def mean(values):
-    return float(np.mean(values))

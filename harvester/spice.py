@@ -1,4 +1,4 @@
-"""Decks for command benches: the signoff header and netlist, a fixture, and figures read back."""
+"""Decks for command benches: the signoff header and netlist, and a fixture."""
 import os
 import re
 import subprocess
@@ -7,7 +7,6 @@ import sys
 from harvester.waveform import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def environment(name):
@@ -37,23 +36,8 @@ def fixture(name):
         return handle.read().replace("$ROOT", ROOT)
 
 
-def parse_figures(text):
-    """Every 'name = number' line, in order; a line with that form but no number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures.setdefault(name, []).append(float(value))
-        except ValueError as error:
-            raise MeasurementError(f"unreadable figure: {line.strip()}") from error
-    return figures
-
-
 def run(deck_text, folder, name):
-    """Run one deck in ngspice and return its figures and its log."""
+    """Run one deck in ngspice, keeping its log beside it; any error fails."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck_text)
@@ -63,14 +47,6 @@ def run(deck_text, folder, name):
         handle.write(log)
     if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
         raise MeasurementError(f"ngspice failed on {path}; see {name}.log")
-    return parse_figures(result.stdout)
-
-
-def single(figures, name):
-    values = figures.get(name)
-    if not values or len(values) != 1:
-        raise MeasurementError(f"expected one value of {name}, got {values}")
-    return values[0]
 
 
 def command(main, name):

@@ -3,6 +3,8 @@
 Each trial is a real energize into drain from idle followed by a packet after a holdoff, so
 the detector's bias lines start as they do in use.
 """
+from statistics import fmean
+
 from harvester import packets, spice
 from harvester.trim import nearest_code
 
@@ -22,7 +24,7 @@ def main():
     trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
 
     def current(code):
-        return packets.mean(turn_off_currents(run, f"trim_code{code}", trim_header, code))
+        return fmean(turn_off_currents(run, f"trim_code{code}", trim_header, code))
 
     # a higher code trips later, so the current at turn-off falls with the code
     code, trimmed, trials = nearest_code(current, TARGET_MA, increasing=False)

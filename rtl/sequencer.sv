@@ -32,10 +32,17 @@ module sequencer (
   assign armed    = (fire_arm_set ^ fire_arm_clear) | (holdoff_arm_set ^ holdoff_arm_clear);
   assign go       = rst_n & idle & armed & fire & en & ~done;
 
-  // packet start
+  // packet start, which takes the arming
   always_ff @(posedge go or negedge rst_n)
-    if (!rst_n) energize_set <= 1'b0;
-    else        energize_set <= ~energize_clear;
+    if (!rst_n) begin
+      energize_set      <= 1'b0;
+      fire_arm_clear    <= 1'b0;
+      holdoff_arm_clear <= 1'b0;
+    end else begin
+      energize_set      <= ~energize_clear;
+      fire_arm_clear    <= fire_arm_set;
+      holdoff_arm_clear <= holdoff_arm_set;
+    end
 
   // end of the on-time
   always_ff @(posedge done or negedge rst_n)
@@ -67,16 +74,6 @@ module sequencer (
   always_ff @(negedge fire or negedge rst_n)
     if (!rst_n) fire_arm_set <= 1'b1;
     else        fire_arm_set <= ~fire_arm_clear;
-
-  // a packet takes the arming
-  always_ff @(posedge go or negedge rst_n)
-    if (!rst_n) begin
-      fire_arm_clear    <= 1'b0;
-      holdoff_arm_clear <= 1'b0;
-    end else begin
-      fire_arm_clear    <= fire_arm_set;
-      holdoff_arm_clear <= holdoff_arm_set;
-    end
 
   assign mn_on   = energize;
   assign mp_on   = drain;
