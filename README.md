@@ -46,7 +46,7 @@ figures measured so far.
 | vIN ripple | at most 40 mV | 17.5 mV | harvest, tt |
 | packets per comparator event | exactly 1 | 1 | harvest, tt |
 | peak current, vIN 0.3 to 0.5 V, trimmed at 27 C | 4.25 to 5.75 mA | 4.87 to 5.08 mA | ontime, tt |
-| current at MP turn-off, code 8 | -0.4 to +0.8 mA | 0.11 to 0.12 mA (no mismatch) | zcd, tt |
+| current at MP turn-off, code 8 | -0.4 to +0.8 mA | 0.11 to 0.13 mA (no mismatch) | zcd, tt |
 | idle VBAT current | at most 1.0 uA | 0.78 uA | idle, tt |
 | phase margin of the on-time amplifier | at least 45 deg | 76.7 deg | ontime_loop, tt |
 | bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | startup, tt |
