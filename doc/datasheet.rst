@@ -117,7 +117,7 @@ VBAT 1.80 V, 27 C, tt models, cell at 50 uW, on-time code 6 and detector code 8 
      - ontime, tt
    * - Inductor current at MP turn-off, code 8, no mismatch
      - -0.4 to +0.8 mA
-     - 0.13 and 0.11 mA (packet from idle, packet after a holdoff)
+     - 0.11 and 0.13 mA (packet from idle, packet after a holdoff)
      - zcd, tt
    * - Idle VBAT current, no packets
      - at most 1.0 uA
