@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl harvest test pytest signoff sequencer tables plots clean
+.PHONY: all setup rtl layout harvest test pytest signoff sequencer tables plots clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,8 +15,16 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
 
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/*.py))
+
+layout: setup $(LAYOUTS)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p build/layout
+	$(PYTHON) $< $@
+
 # whole converter at typical
-harvest: setup rtl
+harvest: setup rtl layout
 	signoff sim signoff/harvester.toml harvest --corner tt
 
 sequencer:
@@ -25,13 +33,13 @@ sequencer:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: setup rtl pytest signoff
+test: setup rtl layout pytest signoff
 
 tables:
 	$(PYTHON) tables/device_tables.py
@@ -40,6 +48,7 @@ tables:
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plot_harvest.py build/signoff/harvester.sim.harvest/spec/harvest/tt doc/harvest_tt.png
+	for gds in $(LAYOUTS); do $(PYTHON_EXE) tools/plot_layout.py $$gds doc/$$(basename $$gds .gds)_layout.png; done
 
 clean:
 	rm -rf build

@@ -16,8 +16,8 @@ rrst rst_ext rst_n 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(cell) v(bat) i(vbat) i(lcoil) v(xh.fire_l) v(xh.mn_on) v(xh.mp_on) v(lx) v(vbat) v(xh.xstage.gn) v(xh.xstage.gp) v(xh.damp_b) v(xh.xstage.damp_mid) v(xh.ib_zcd) v(xh.xzcd.a) v(xh.xzcd.b)
+save v(vin) v(cell) v(bat) i(vbat) i(lcoil) v(xh.fire_l) v(xh.mn_on) v(xh.mp_on) v(lx) v(vbat) v(xh.gn) v(xh.gp) v(xh.damp_b) v(xh.xdrive.damp_mid) v(xh.ib_zcd) v(xh.xzcd.a) v(xh.xzcd.b)
 tran 20n 640u
-wrdata harvest.txt v(vin) v(cell) v(bat) i(vbat) i(lcoil) v(xh.fire_l) v(xh.mn_on) v(xh.mp_on) v(lx) v(vbat) v(xh.xstage.gn) v(xh.xstage.gp) v(xh.damp_b) v(xh.xstage.damp_mid) v(xh.ib_zcd) v(xh.xzcd.a) v(xh.xzcd.b)
+wrdata harvest.txt v(vin) v(cell) v(bat) i(vbat) i(lcoil) v(xh.fire_l) v(xh.mn_on) v(xh.mp_on) v(lx) v(vbat) v(xh.gn) v(xh.gp) v(xh.damp_b) v(xh.xdrive.damp_mid) v(xh.ib_zcd) v(xh.xzcd.a) v(xh.xzcd.b)
 .endc
 .end

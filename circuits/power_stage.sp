@@ -1,58 +1,15 @@
-.subckt power_stage LX VIN VBAT VSS MN_ON MP_ON DAMP
+.subckt power_stage LX VBAT VSS GN GP
 
 * power switches
 * each switch sits in its own guard ring (p+ tap ring to VSS around mn, n+ ring to VBAT around mp), with
 * a second ring between them, because LX goes a diode drop beyond both rails
 * 800 um: conduction and gate energy about equal over the 588 ns triangle (761 ohm um and 1.27 fF/um
 * at tt, op; nfet table, l=0.15, vgs 1.8: 452 uA/um), rmn 0.95 ohm
-xmn LX gn VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
+xmn LX GN VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
 * 900 um: rmp 4.25 ohm at tt and 3.7 ohm at fast_hot, where the zcd lsb is set, so mp stays below its
 * energy optimum (about 1 mm).
 * Every pmos in this block is at l 0.18 because at l 0.15 they leak 8.9 nA/um at fast_hot, 10 uA idle
 * for the block, against 0.03 nA/um at l 0.18 for 19% more resistance.
-xmp LX gp VBAT VBAT sky130_fd_pr__pfet_01v8 w=900 l=0.18 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68
-
-* mn chain
-* fanout 4 stages, about 42 and 60 ps each at tt (inverter delay table, wn 4 to 32)
-* input stage, small load on the sequencer buffer
-xn1p mn_on_b MN_ON VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xn1n mn_on_b MN_ON VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* nor gate: mn only turns on once gp_b is low (mp gate high), series pmos at 4x for equal drive
-xn2p1 n_nor_mid gp_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xn2p2 n_nor mn_on_b n_nor_mid VBAT sky130_fd_pr__pfet_01v8 w=16 l=0.18 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xn2n1 n_nor gp_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2n2 n_nor mn_on_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* taper 4 towards the 1 pF gate
-xn3p n_mid n_nor VBAT VBAT sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xn3n n_mid n_nor VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xn4p gn n_mid VBAT VBAT sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
-xn4n gn n_mid VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-* gp sense: the weak nmos puts the threshold at 1.02 V (dc, tt), so mp is nearly off before mn starts
-xs1p gp_b gp VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1n gp_b gp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* mp chain
-* nand gate: the mp gate only falls once gn_b is high (mn gate low)
-xp1p1 p_nand MP_ON VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1p2 p_nand gn_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1n1 p_nand MP_ON p_nand_mid VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1n2 p_nand_mid gn_b VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* taper 4 towards the 1.2 pF gate
-xp2p p_mid p_nand VBAT VBAT sky130_fd_pr__pfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xp2n p_mid p_nand VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xp3p gp p_mid VBAT VBAT sky130_fd_pr__pfet_01v8 w=140 l=0.18 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
-xp3n gp p_mid VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
-* gn sense: the strong nmos puts the threshold at 0.63 V (dc, tt), where mn carries under 1 mA
-xs2p gn_b gn VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2n gn_b gn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* damping switch
-* nmos alone, because a pmos could not turn on with its source at VIN 0.3 to 0.5 V. With DAMP low it
-* stays off over LX 0 to VBAT + 0.7 V, and conducts a few uA only while the mn body diode already
-* clamps LX below VSS.
-* about 150 ohm at vgs 1.4 V, small beside the resistor
-xmd damp_mid DAMP VIN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 2.9 kohm (op, tt): 0.5 sqrt(L/C) for 47 uH and about 1 pF at LX, of which this block is 0.75 pF (ac, tt)
-xrd LX damp_mid VSS sky130_fd_pr__res_high_po w=0.69 l=5
+xmp LX GP VBAT VBAT sky130_fd_pr__pfet_01v8 w=900 l=0.18 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68
 
 .ends power_stage

@@ -65,7 +65,7 @@ def packet_figures(columns, packets):
     }
 
 
-def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, gate="v(xh.xstage.gp)"):
+def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, gate="v(xh.gp)"):
     netlist = spice.environment("SIGNOFF_NETLIST")
     deck = packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate)
     spice.run(deck, folder, name)

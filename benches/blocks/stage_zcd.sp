@@ -1,6 +1,7 @@
 power stage and zero-current detector, one packet from idle and one back to back
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuits/power_stage.sp
+.include ../../circuits/power_driver.sp
 .include ../../circuits/zcd.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -25,7 +26,8 @@ vil lsense lx 0
 * blocks, each supply through its own ammeter
 vips vbat vbat_ps 0
 viz vbat vbat_z 0
-xps lx vin vbat_ps 0 mn_on mp_on damp power_stage
+xdrive lx vin vbat_ps 0 mn_on mp_on damp gn gp power_driver
+xps lx vbat_ps 0 gn gp power_stage
 xz lx vbat_z 0 ibias en arm zero trim3 trim2 trim1 trim0 zcd
 ibias ibias 0 50n
 xload zero 0 0 vbat vbat zero_load sky130_fd_sc_hd__inv_1

@@ -1,0 +1,20 @@
+"""PNG of a drawn block from its GDS, with the kit's layer colours."""
+import os
+import sys
+
+import klayout.lay as lay
+
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+
+def main(gds, png, width=1200, height=700):
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1], sys.argv[2])
