@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout harvest test pytest signoff sequencer tables plots clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots clean
 
 all: rtl layout
 
@@ -23,8 +23,15 @@ build/layout/%.gds: layout/%.py
 	mkdir -p build/layout
 	$(PYTHON) $< $@
 
+# Magic's extraction of the drawn blocks, with parallel fingers merged for simulation
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+
+extract: layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(DRAWN); do $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice; done
+
 # whole converter at typical
-harvest: setup rtl layout
+harvest: setup rtl extract
 	signoff sim signoff/harvester.toml harvest --corner tt
 
 sequencer:
@@ -33,13 +40,13 @@ sequencer:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extract
 	@for config in $(RUNS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: setup rtl layout pytest signoff
+test: setup rtl extract pytest signoff
 
 tables:
 	$(PYTHON) tables/device_tables.py
