@@ -1,6 +1,7 @@
 ontime amplifier loop gain
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/ontime.sp
+.include ../circuits/bias.sp
 .param vdd=1.8
 
 * supply
@@ -13,8 +14,11 @@ vcell cell 0 0.4
 rcell cell vin 20
 cin vin 0 100n
 
-* bias block sink
-ibias ibias 0 50n
+* bias block, with the other outputs into diode loads as in their blocks
+xbias vbat 0 ib_hyst ib_ontime ib_zcd bias
+vsense_bias ibias ib_ontime 0
+xload_hyst ib_hyst ib_hyst vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * loop broken between the top of RT and the amplifier input
 * The inductor closes the loop for the operating point and opens it above 1 Hz.
@@ -30,10 +34,21 @@ vramp ramp 0 0.3
 
 .control
 set num_threads=1
-save v(force) v(sense)
+save v(force) v(sense) i(vsense_bias)
+
+* bias current at the operating point
+* The core also balances at zero current, and the start-up acts only in a transient, so an
+* operating point without bias fails the bench instead of giving a margin.
+op
+let ib_na = 1e9*i(vsense_bias)
+echo "ontime_bias_na = $&ib_na"
+set failed = 0
+if ib_na lt 25
+  echo "bias block at its zero-current state, phase margin not measured"
+  set failed = 1
+end
 
 * worst margin of the two states
-set failed = 0
 set margin = 1e9
 foreach state 1e12 1
   alter rstate $state

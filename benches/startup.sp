@@ -11,10 +11,10 @@ cbat vbat 0 1u
 xbias vbat 0 ib_hyst ib_ontime ib_zcd bias
 
 * diode-connected pfet loads as in the blocks
-xload_hyst ib_hyst ib_hyst vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_hyst ib_hyst ib_hyst vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsense_ontime ib_ontime ontime_load 0
-xload_ontime ontime_load ontime_load vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_ontime ontime_load ontime_load vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
@@ -34,6 +34,10 @@ else
 end
 let ib_ontime_na = -1e9*i_final
 echo "ib_ontime_na = $&ib_ontime_na"
+
+* settled current against its 50 na design value
+let settle_error_pct = 100*abs(ib_ontime_na - 50)/50
+echo "settle_error_pct = $&settle_error_pct"
 meas tran i_bat avg i(vbat_source) from=280u to=300u
 let ibat_na = -1e9*i_bat
 echo "ibat_na = $&ibat_na"

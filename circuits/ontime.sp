@@ -7,11 +7,11 @@
 * 5 units of 10 na at l=2: vsg 0.86 v, below the table's 0.90 v for 6.5 na/um (pfet table, l=2)
 * because a 1 um pfet carries more current per um than the table's 5 um one. Every copy uses
 * the same unit width for that reason.
-xmbias BIAS BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbias BIAS BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier tail
 * 20 na, 2 of the 5 units of the bias diode
-xmtail tail BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail tail BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * l=0.15 for its low threshold: vsg 0.36 v at 2.5 na/um (pfet table, l=0.15 vgs 0.40 gives 11 na/um),
@@ -40,14 +40,14 @@ xcout OUT VBAT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * force device and its tenfold copy
 * 100 na at 67 na/um, l=1: vsg 0.93 v, gm/id 17, gm/gds 530 (pfet table, l=1 vgs 0.98 gives 80 na/um)
 xmforce fdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcopy cdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmcopy cdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=10 mult=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cascodes from the bias pin
 * l=0.15 for its low threshold: vsg 0.60 v at 100 na (pfet table, l=0.15 vgs 0.64 gives 0.37 ua/um),
 * which leaves about 0.25 v (0.14 v at slow_cold) across the force device and its copy.
 * The copy's drain then moves by that much instead of vbat when the ramp switch closes.
 xmcasf FORCE BIAS fdrain VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmcasc RAMPOUT BIAS cdrain VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcasc RAMPOUT BIAS cdrain VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=10 mult=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RT
 * 8 segments of 0.35 x 500 um, 3.99 mohm at tt
@@ -70,10 +70,10 @@ xsource VIN vr vr rampout VBAT VSS IBIAS ontime_source
 * The bias current is ptat over its own res_high_po resistor, so its product with RV is ptat
 * (+3.3e-3/K). RT and RV are both res_high_po (+0.55e-3/K), and ipk = ct vth rt / (10 l) is flat
 * when vth falls by 0.55e-3/K. 0.22 v across RV plus the nfet diode (0.42 v, -1.1 mv/K) gives
-* that. The diode alone shifts vth with process, by +1.8% at ss and -1.5% at ff, on top of
-* the trim that RT and CT need.
+* that. The diode alone shifts vth with process, by +1.7% at ss and -1.5% at ff (0.656, 0.645
+* and 0.636 v at 27 C and 1.8 v), so the trim covers that shift on top of RT and CT.
 * 50 na copy of the bias diode
-xmvth vth IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvth vth IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 9 segments of RT's own size, 4.49 mohm
 xrv1 vth rv1 VSS sky130_fd_pr__res_high_po_0p35 l=500
 xrv2 rv1 rv2 VSS sky130_fd_pr__res_high_po_0p35 l=500
@@ -102,16 +102,42 @@ xmswitch rampout startd ramp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 * reset: 2 um, about 0.6 ns with CT, so the ramp is empty well inside the reset timer
 xmreset ramp startb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CT, fixed part
-xct ramp VSS sky130_fd_pr__cap_mim_m3_1 w=18.1 l=18.1
+* CT array
+* Fixed part and trim bits are one 4.73 um square unit cell (47.8 fF at tt, 5% of CT at
+* code 6), so the unit's edge capacitance scales with the code at every process.
+* fixed part, 14 units
+xct1 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct2 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct3 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct4 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct5 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct6 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct7 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct8 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct9 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct10 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct11 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct12 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct13 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xct14 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
 
-* trim bank
-* 4.37 um unit square, 40.8 fF, 4.5% of CT at code 6. Lengths keep the area binary.
+* trim bits of 1, 2, 4 and 8 units
 * switches: 3 kohm at most, 1 ns with the largest bit
-xctrim0 ramp bottom0 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=4.37
-xctrim1 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=8.89
-xctrim2 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=17.93
-xctrim3 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.37 l=36.01
+xctrim0_1 ramp bottom0 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim1_1 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim1_2 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim2_1 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim2_2 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim2_3 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim2_4 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_1 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_2 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_3 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_4 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_5 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_6 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_7 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+xctrim3_8 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
 xmtrim0 bottom0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtrim1 bottom1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmtrim2 bottom2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -18,6 +18,12 @@ Reset test reporting every sample unknown
    flip-flops never reset.
    Fix: RST_N starts unknown and is driven low at time zero, as a power-on reset is.
 
+Packet count read in the same step as its edge
+   Cause: the sequencer bench compared the packet count just after MN's command rose, in the
+   same time step as the counter that the edge increments, so a correct holdoff of three
+   on-times read as one packet short.
+   Fix: the bench reads its counts a nanosecond after the edge.
+
 Whole converter
 ---------------
 
@@ -71,6 +77,14 @@ Current while START is high over budget
    Cause: the first comparator bias drew 5.13 uA at fast_hot and vIN 0.5 V.
    Fix: a narrower bias diode and a longer resistor, 4.45 uA, with the comparator delay at tt
    going from 18 to 21 ns.
+
+Trim codes 1, 6 and 14 with one unit cell
+   Cause: a CT array of 15 fixed units of 4.6 um trimmed at 27 C and 1.80 V to fractional codes
+   1.07, 6.09 and 13.65 at ss, tt and ff (ontime, each corner, vIN 0.40 V). The capacitor and
+   resistor spread alone gives codes near 2, 6 and 13, but the comparator and switch delays
+   add a current term that is 0.63 mA at ss and 0.34 mA at ff, which widens the spread.
+   Fix: 14 fixed units of 4.73 um (47.8 fF, 5% a step at code 6), which gives 1.23, 5.97 and
+   13.09, so codes 1, 6 and 13 with about 0.7 of a code to spare at ss and 1.4 at ff.
 
 Zero-current detector and power stage
 -------------------------------------

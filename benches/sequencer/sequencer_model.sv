@@ -18,8 +18,12 @@ module sequencer_model (
 
   typedef enum {IDLE, ENERGIZE, DRAIN, HOLDOFF} state_t;
 
+  localparam int HOLDOFF_ON_TIMES = 3;
+
   state_t state = IDLE;
   bit armed = 1'b1;
+  int on_times = 0;
+  int holdoff_entries = 0;
   logic done_last = 1'b0;
   logic zero_last = 1'b0;
 
@@ -27,6 +31,7 @@ module sequencer_model (
     if (!rst_n) begin
       state = IDLE;
       armed = 1'b1;
+      on_times = 0;
     end else begin
       if (fire === 1'b0) armed = 1'b1;
 
@@ -34,13 +39,20 @@ module sequencer_model (
         ENERGIZE: if (done && !done_last) state = DRAIN;
         DRAIN:
         if (zero && !zero_last) begin
-          if (fire) state = HOLDOFF;
-          else state = IDLE;
+          if (fire) begin
+            state = HOLDOFF;
+            on_times = 0;
+            holdoff_entries++;
+          end else state = IDLE;
         end
         HOLDOFF:
-        if (done && !done_last) begin
-          state = IDLE;
-          armed = 1'b1;
+        if (fire === 1'b0) state = IDLE;
+        else if (done && !done_last) begin
+          on_times++;
+          if (on_times == HOLDOFF_ON_TIMES) begin
+            state = IDLE;
+            armed = 1'b1;
+          end
         end
         default: ;
       endcase
@@ -57,7 +69,7 @@ module sequencer_model (
   always_comb begin
     mn_on   = state == ENERGIZE;
     mp_on   = state == DRAIN;
-    start   = state == ENERGIZE || state == HOLDOFF;
+    start   = state == ENERGIZE || (state == HOLDOFF && !done);
     zcd_en  = state == ENERGIZE || state == DRAIN;
     zcd_arm = state == DRAIN;
     damp    = state == IDLE || state == HOLDOFF;
