@@ -104,7 +104,8 @@ xmreset ramp startb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 
 * CT array
 * Fixed part and trim bits are one 4.73 um square unit cell (47.8 fF at tt, 5% of CT at
-* code 6), so the unit's edge capacitance scales with the code at every process.
+* code 6), so the unit's edge capacitance scales with the code at every process. Codes 0 and
+* 15 give 0.70 and 1.45 times the capacitance at code 6.
 * fixed part, 14 units
 xct1 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
 xct2 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73

@@ -80,9 +80,10 @@ Current while START is high over budget
 
 Trim codes 1, 6 and 14 with one unit cell
    Cause: a CT array of 15 fixed units of 4.6 um trimmed at 27 C and 1.80 V to fractional codes
-   1.07, 6.09 and 13.65 at ss, tt and ff (ontime, each corner, vIN 0.40 V). The capacitor and
-   resistor spread alone gives codes near 2, 6 and 13, but the comparator and switch delays
-   add a current term that is 0.63 mA at ss and 0.34 mA at ff, which widens the spread.
+   1.07, 6.09 and 13.65 at ss, tt and ff (ontime, each corner, vIN 0.40 V), so ff rounded to
+   14. RT and CT alone need 0.79 and 1.33 times the typical number of units at ss and ff, and
+   the threshold's own process shift (+1.7% at ss, -1.5% at ff) takes that to about 0.76 and
+   1.36. The comparator and switch delays are 21 to 24 ns at all three and move nothing.
    Fix: 14 fixed units of 4.73 um (47.8 fF, 5% a step at code 6), which gives 1.23, 5.97 and
    13.09, so codes 1, 6 and 13 with about 0.7 of a code to spare at ss and 1.4 at ff.
 

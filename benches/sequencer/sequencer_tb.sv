@@ -197,9 +197,14 @@ module sequencer_tb;
     #1;
     expect_count("on-times in a holdoff with fire high", holdoff_on_times - on_times_before, 3);
     expect_count("packet after a holdoff with fire high", packets - packets_before, 2);
+    on_times_before = holdoff_on_times;
+    wait (!mn_on);
+    wait (mn_on);
+    #1;
+    expect_count("on-times in a second holdoff with fire high", holdoff_on_times - on_times_before, 3);
     #100 fire = 1'b0;
     settle();
-    expect_count("packets with fire held high", packets - packets_before, 2);
+    expect_count("packets with fire held high", packets - packets_before, 3);
 
     // fire falling in each on-time of the holdoff
     for (int on_time = 1; on_time <= 3; on_time++) begin
