@@ -6,7 +6,7 @@ ontime one-shot unit testbench
 * At slow_cold and fast_hot, change tt above to ss or ff, add the kit's
 * parameters_res_high and parameters_cap_high (or _low) includes after it, and set
 * vdd, .temp and ibias. ibias follows the bias block's ptat current over its own
-* res_high_po resistor: 41.9n at ss, 0 C and 63.3n at ff, 70 C.
+* res_high_po resistor: 41.0n at ss, 0 C and 65.4n at ff, 70 C (startup bench).
 .param vdd=1.8 ibias=50n
 .temp 27
 .param vin=0.4 code=6
