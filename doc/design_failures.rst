@@ -18,6 +18,12 @@ Reset test reporting every sample unknown
    flip-flops never reset.
    Fix: RST_N starts unknown and is driven low at time zero, as a power-on reset is.
 
+Packet count read in the same step as its edge
+   Cause: the sequencer bench compared the packet count just after MN's command rose, in the
+   same time step as the counter that the edge increments, so a correct holdoff of three
+   on-times read as one packet short.
+   Fix: the bench reads its counts a nanosecond after the edge.
+
 Whole converter
 ---------------
 
@@ -71,6 +77,15 @@ Current while START is high over budget
    Cause: the first comparator bias drew 5.13 uA at fast_hot and vIN 0.5 V.
    Fix: a narrower bias diode and a longer resistor, 4.45 uA, with the comparator delay at tt
    going from 18 to 21 ns.
+
+Trim codes 1, 6 and 14 with one unit cell
+   Cause: a CT array of 15 fixed units of 4.6 um trimmed at 27 C and 1.80 V to fractional codes
+   1.07, 6.09 and 13.65 at ss, tt and ff (ontime, each corner, vIN 0.40 V), so ff rounded to
+   14. RT and CT alone need 0.79 and 1.33 times the typical number of units at ss and ff, and
+   the threshold's own process shift (+1.7% at ss, -1.5% at ff) takes that to about 0.76 and
+   1.36. The comparator and switch delays are 21 to 24 ns at all three and move nothing.
+   Fix: 14 fixed units of 4.73 um (47.8 fF, 5% a step at code 6), which gives 1.23, 5.97 and
+   13.09, so codes 1, 6 and 13 with about 0.7 of a code to spare at ss and 1.4 at ff.
 
 Zero-current detector and power stage
 -------------------------------------
