@@ -16,9 +16,13 @@ vsense_ontime ib_ontime ontime_load 0
 xload_ontime ontime_load ontime_load vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* design value of the reference at the run's temperature
+bdesign design_na 0 v=50*(1+0.12*(temper-27)/43)
+rdesign design_na 0 1meg
+
 .control
 set num_threads=1
-save i(vsense_ontime) i(vbat_source) v(vbat)
+save i(vsense_ontime) i(vbat_source) v(vbat) v(design_na)
 tran 20n 300u
 
 * final current from the last 20 us, then the last exit from the 5% band
@@ -35,8 +39,12 @@ end
 let ib_ontime_na = -1e9*i_final
 echo "ib_ontime_na = $&ib_ontime_na"
 
-* settled current against its 50 na design value
-let settle_error_pct = 100*abs(ib_ontime_na - 50)/50
+* settled current against its design value
+* The core is ptat over a +0.5e-3/K resistor by design, 50 na at 27 C rising 12% to 70 C, so the
+* design value follows the temperature and the error is what process and supply add.
+let design_na = v(design_na)[0]
+let settle_error_pct = 100*abs(ib_ontime_na - design_na)/design_na
+echo "design_na = $&design_na"
 echo "settle_error_pct = $&settle_error_pct"
 meas tran i_bat avg i(vbat_source) from=280u to=300u
 let ibat_na = -1e9*i_bat
