@@ -9,8 +9,8 @@
 xbias VBAT VSS ib_hyst ib_ontime ib_zcd bias
 xhyst VIN VREF VBAT VSS ib_hyst fire hysteretic
 xontime VIN VBAT VSS ib_ontime start_b done TON_TRIM3 TON_TRIM2 TON_TRIM1 TON_TRIM0 ontime
-xzcd LX VBAT VSS ib_zcd zcd_en_b zcd_arm_b zero ZCD_TRIM3 ZCD_TRIM2 ZCD_TRIM1 ZCD_TRIM0 zcd
-xstage LX VIN VBAT VSS mn_on_b mp_on_b damp_b power_stage
+xzcd LX VBAT VSS ib_zcd zcd_en_b zcd_arm_b zero ZCD_TRIM3 ZCD_TRIM2 ZCD_TRIM1 ZCD_TRIM0 gp zcd
+xstage LX VIN VBAT VSS mn_on_b mp_on_b damp_b gp power_stage
 
 * comparator outputs and pins into the logic
 xin_fire fire VSS VSS VBAT VBAT fire_l sky130_fd_sc_hd__buf_2
@@ -35,6 +35,11 @@ xout_zcd_arm zcd_arm VSS VSS VBAT VBAT zcd_arm_b sky130_fd_sc_hd__buf_2
 xout_damp damp VSS VSS VBAT VBAT damp_b sky130_fd_sc_hd__buf_2
 
 * estimated wire loads
-cw_lx LX VSS 0.2p
-cw_vin VIN VSS 0.2p
+cw_lx LX VSS 0.2p $ estimated wire load
+cw_vin VIN VSS 0.2p $ estimated wire load
+cw_ib_hyst ib_hyst VSS 20f $ estimated wire load
+cw_ib_ontime ib_ontime VSS 20f $ estimated wire load
+cw_ib_zcd ib_zcd VSS 20f $ estimated wire load
+cw_done done VSS 10f $ estimated wire load
+cw_zero zero VSS 10f $ estimated wire load
 .ends

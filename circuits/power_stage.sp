@@ -1,4 +1,4 @@
-.subckt power_stage LX VIN VBAT VSS MN_ON MP_ON DAMP
+.subckt power_stage LX VIN VBAT VSS MN_ON MP_ON DAMP GP
 
 * power switches
 * each switch sits in its own guard ring (p+ tap ring to VSS around mn, n+ ring to VBAT around mp), with
@@ -10,7 +10,7 @@ xmn LX gn VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=
 * energy optimum (about 1 mm).
 * Every pmos in this block is at l 0.18 because at l 0.15 they leak 8.9 nA/um at fast_hot, 10 uA idle
 * for the block, against 0.03 nA/um at l 0.18 for 19% more resistance.
-xmp LX gp VBAT VBAT sky130_fd_pr__pfet_01v8 w=900 l=0.18 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68
+xmp LX GP VBAT VBAT sky130_fd_pr__pfet_01v8 w=900 l=0.18 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68
 
 * mn chain
 * fanout 4 stages, about 42 and 60 ps each at tt (inverter delay table, wn 4 to 32)
@@ -28,8 +28,8 @@ xn3n n_mid n_nor VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.
 xn4p gn n_mid VBAT VBAT sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 xn4n gn n_mid VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 * gp sense: the weak nmos puts the threshold at 1.02 V (dc, tt), so mp is nearly off before mn starts
-xs1p gp_b gp VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1n gp_b gp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1p gp_b GP VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1n gp_b GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * mp chain
 * nand gate: the mp gate only falls once gn_b is high (mn gate low)
@@ -40,8 +40,8 @@ xp1n2 p_nand_mid gn_b VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 * taper 4 towards the 1.2 pF gate
 xp2p p_mid p_nand VBAT VBAT sky130_fd_pr__pfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xp2n p_mid p_nand VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xp3p gp p_mid VBAT VBAT sky130_fd_pr__pfet_01v8 w=140 l=0.18 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
-xp3n gp p_mid VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
+xp3p GP p_mid VBAT VBAT sky130_fd_pr__pfet_01v8 w=140 l=0.18 nf=14 ad=20.3 as=23.2 pd=144.06 ps=164.64
+xp3n GP p_mid VSS VSS sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32
 * gn sense: the strong nmos puts the threshold at 0.63 V (dc, tt), where mn carries under 1 mA
 xs2p gn_b gn VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs2n gn_b gn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,5 +54,9 @@ xs2n gn_b gn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xmd damp_mid DAMP VIN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 2.9 kohm (op, tt): 0.5 sqrt(L/C) for 47 uH and about 1 pF at LX, of which this block is 0.75 pF (ac, tt)
 xrd LX damp_mid VSS sky130_fd_pr__res_high_po w=0.69 l=5
+
+* gate wiring
+cw_gn gn VSS 0.1p $ estimated wire load
+cw_gp GP VSS 0.1p $ estimated wire load
 
 .ends power_stage
