@@ -47,16 +47,16 @@ xmen ns EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=
 xmsk nsk gp_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * early trip
-* 22 units (1.1 uA) drawn through the sense switch
-xme s nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=22 mult=22 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 units (0.8 uA) drawn through the sense switch
+xme s nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * offset trim
 * binary sinks, each drawn through the sense switch (bit low) or the reference switch (bit high),
-* 2 units (0.1 uA) a step, so one lsb is 0.2 mA of inductor current
-xu0 t0 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu1 t1 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2 t2 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3 t3 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one unit (50 nA) a step, about 0.16 mA of inductor current at fast_hot
+xu0 t0 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu1 t1 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu2 t2 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xu3 t3 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xss0 s trim_b0 t0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsr0 r TRIM0 t0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xss1 s trim_b1 t1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -98,10 +98,57 @@ Power stage idle of 10.4 uA at fast_hot
    Fix: every PMOS of both blocks is at 0.18 um, and MP was widened from 760 to 900 um to keep
    its resistance.
 
-Untrimmed detector offset too wide (open)
-   Cause: the load devices and the narrow trim and early-trip devices give an offset sigma of
-   2.8 mV at tt (30 samples of the block bench), against 1.3 mV planned.
-   Fix: larger load devices at lower gm/ID, traded against the decision delay. Not done yet.
+Untrimmed detector offset too wide
+   Cause: the load devices and the narrow trim and early-trip devices gave an offset sigma of
+   2.8 mV at tt (30 samples of the block bench), and copies written with m= alone drew one
+   mismatch value for all of their units.
+   Fix: mult= beside every m=, a pair of 96 um by 1 um and loads at l 8. The untrimmed current
+   at fast_hot spread from 0.74 to 1.42 mA over 5 samples (zcd, fast_hot, mid-scale code).
+   The 30-sample figure is not measured yet.
+
+Detector deciding before it had seen LX
+   Cause: during energize LX sat near 0 V, so the sense device was off and b fell to 16 mV.
+   At fast_hot the dead time is under 1 ns and LX hardly overshoots, so b was still climbing
+   when the blanking ended and the latch set at once. MP opened at 3.46 mA and 3.50 mA in a
+   packet pair (zcd, fast_hot, on-time code 6 at 3.75 mA peak, code 15), and the trim ran to
+   code 15 without reaching the window.
+   Fix: a series switch driven by MP's gate connects the sense side to LX only while MP is on,
+   and a hold device keeps it at VBAT otherwise, matched by an always-on switch on the
+   reference side. ZERO can set only after the comparator has been seen on the not-zero side
+   while armed. The same packet pair gave -0.04 and -0.08 mA at code 8.
+
+Detector that never left the zero side
+   Cause: with the early-trip current drawn through the hold device during energize, b started
+   170 mV on the zero side. At fast_hot with a 3.75 mA peak the first stage did not reach the
+   not-zero side before the current had fallen, so ZERO never set and MP stayed on.
+   Fix: the early-trip and trim sinks run only while MP's gate is low.
+
+Trip point moving with the on-time resistance
+   Cause: the early trip was a fixed current into one load, so the trip voltage turned into
+   0.4 to 0.6 mA over the RMP range, and the pair's bias diode (0.5 by 5.25 um) had a ratio to
+   the pair that went from 45 to 75 over the corners.
+   Fix: the sense switch is a 1/1000 replica of MP, and the early-trip and trim currents are
+   drawn through it, so they set an inductor current. The pair's bias diode is one finger of
+   the pair, and every sink is a copy of one nmos unit.
+
+Slow second stage
+   Cause: with the loads at l 4 the first-stage outputs sat near 0.67 V, so the second-stage
+   tail ran out of headroom and its output fell to 40 mV on the not-zero side. The decision
+   took 21 ns at tt and 27 ns at slow_cold from the first-stage crossing to MP's gate.
+   Fix: loads at l 8 (0.72 V), a wider second-stage pair and a 9 uA armed tail of its own. The
+   decision now takes 11 ns at tt, 8 to 9 ns at fast_hot and 15 to 16 ns at slow_cold (no
+   mismatch), so slow_cold is still outside 10 plus or minus 3 ns.
+
+Detector bench
+--------------
+
+On-time code mixed into the trim search
+   Cause: the first trim trial ran at the nominal on-time code and the later ones at the code
+   predicted from its peak current. At fast_hot that moved the peak from 3.4 to 4.9 mA between
+   trials, and one sample showed 0.50 mA at code 8 and 0.79 mA at code 9, which the search
+   rejects as not monotonic (zcd, fast_hot, 5 samples).
+   Fix: one single packet at the nominal code gives the on-time code, and every trim trial of
+   the sample runs at that code.
 
 Hysteretic comparator and bias
 ------------------------------

@@ -1,4 +1,5 @@
 """Single and back-to-back packets of the whole converter from idle, for the trim benches."""
+import math
 import os
 
 from harvester import spice
@@ -6,19 +7,42 @@ from harvester.waveform import MeasurementError, crossings, read_wrdata, sample
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
-RELEASE = 2e-6
-ENABLE = 2.5e-6
+RELEASE = 0.3e-6
+ENABLE = 0.5e-6
 LOGIC_THRESHOLD = 0.8
 
+# halving 2 ns moved iL at mp turn-off by at most 0.05 mA (tt and fast_hot)
+STEP = 2e-9
 
-def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate):
-    """A deck that fires one packet, or a packet and one more after a holdoff, with fire held high.
+# The holdoff lasts up to three on-times, so EN must stay high until the second packet has
+# started even at slow_cold with on-time code 2 (tE near 0.75 us).
+PAIR_ENABLE = 4.0e-6
+SINGLE_ENABLE = 0.2e-6
+TAIL = 1.2e-6
 
-    EN is high only long enough to start the packets asked for, and EN low lets the last one
-    finish. A slow sample may fit a third packet into the window, which is not measured.
+# cell as in the harvest bench: photocurrent, junction and 20 ohm, lit for 125 uA at the target
+PHOTOCURRENT = 125e-6
+JUNCTION_IS = 2.2e-10
+JUNCTION_N = 2
+
+GATE = "v(xh.gp)"
+LEGACY_GATE = "v(xh.xstage.gp)"
+
+
+def photocurrent(vin):
+    """Photocurrent that leaves 125 uA for the converter with the cell at vin (27 C)."""
+    thermal = 1.380649e-23 * 300.15 / 1.602176634e-19
+    return PHOTOCURRENT + JUNCTION_IS * math.expm1(vin / (JUNCTION_N * thermal))
+
+
+def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step=STEP, probes=()):
+    """A deck that fires one packet, or a packet and more after each holdoff, with fire held high.
+
+    EN low lets the packet in flight finish. Packets beyond those asked for are not measured.
     """
-    enable_width = 0.2e-6 if packets == 1 else 3.0e-6
-    stop = ENABLE + 3e-6 * packets + 1.5e-6
+    enable_width = SINGLE_ENABLE if packets == 1 else PAIR_ENABLE
+    stop = ENABLE + enable_width + TAIL
+    vectors = " ".join(["i(lcoil)", "v(xh.mn_on)", gate, *probes])
     return "\n".join([
         f"* packets at vIN {vin} V, on-time code {ton_code}, detector code {zcd_code}",
         header_text,
@@ -26,22 +50,36 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate):
         spice.fixture("converter.sp"),
         f".param ton_code={ton_code} zcd_code={zcd_code} vref={vin - 0.05:.4f} en_start={ENABLE} "
         f"en_width={enable_width}",
-        f"vcell cell 0 {vin}",
+        f"iph 0 cell {photocurrent(vin):.6g}",
+        "dcell cell 0 pv_junction",
+        f".model pv_junction d(is={JUNCTION_IS} n={JUNCTION_N} xti=0 eg=0.6)",
         "rcell cell vin 20",
         f"vrst_source rst_ext 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
         "rrst rst_ext rst_n 1k",
-        f".ic v(vin)={vin}",
+        f".ic v(vin)={vin} v(cell)={vin}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save i(lcoil) v(xh.mn_on) {gate}",
-        f"tran 2n {stop}",
-        f"wrdata packets.txt i(lcoil) v(xh.mn_on) {gate}",
+        f"save {vectors}",
+        f"tran {step:.4g} {stop:.6g}",
+        f"wrdata packets.txt {vectors}",
         ".endc",
         ".end",
         "",
     ])
+
+
+def check_names(path, vectors):
+    """The header of a wrdata file must name exactly the vectors asked for, in order."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    expected = ["time", *vectors]
+    if [name.lower() for name in header] != [name.lower() for name in expected]:
+        raise MeasurementError(f"{path} holds {' '.join(header)}, expected {' '.join(expected)}")
 
 
 def packet_figures(columns, packets):
@@ -62,16 +100,36 @@ def packet_figures(columns, packets):
     return {
         "ipk_ma": peaks,
         "ioff_ma": [float(value) * 1e3 for value in sample(time, columns["il"], turn_offs[:packets])],
+        "starts": [float(value) for value in starts],
+        "turn_offs": [float(value) for value in turn_offs[:packets]],
     }
 
 
-def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, gate="v(xh.xstage.gp)"):
+def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, gate=LEGACY_GATE,
+                step=STEP, probes=(), columns=None):
+    """Run one deck and measure its first packets.
+
+    probes are extra vectors to save, and columns, when given, is a dict that receives every
+    column read back, named by vector.
+    """
+    if gate == LEGACY_GATE:
+        # mp's gate is a port of the power stage now, so the net belongs to the top level
+        gate = GATE
     netlist = spice.environment("SIGNOFF_NETLIST")
-    deck = packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate)
+    output = os.path.join(folder, "packets.txt")
+    kept = os.path.join(folder, f"{name}.txt")
+    for path in (output, kept):
+        if os.path.exists(path):
+            os.remove(path)
+    deck = packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step, probes)
     spice.run(deck, folder, name)
-    columns = read_wrdata(os.path.join(folder, "packets.txt"), ["il", "mn_on", "gate"])
-    os.replace(os.path.join(folder, "packets.txt"), os.path.join(folder, f"{name}.txt"))
-    return packet_figures(columns, packets)
+    vectors = ["i(lcoil)", "v(xh.mn_on)", gate, *probes]
+    check_names(output, vectors)
+    read = read_wrdata(output, ["il", "mn_on", "gate", *probes])
+    os.replace(output, kept)
+    if columns is not None:
+        columns.update(read)
+    return packet_figures(read, packets)
 
 
 def corner():

@@ -37,3 +37,46 @@ def nearest_code(measure, target, codes=16, increasing=True):
         raise MeasurementError(f"codes {low} and {high} give the same figure {figure(low):g}")
     best = min(candidates, key=lambda code: abs(figure(code) - target))
     return best, figure(best), trials
+
+
+def predicted_code(measure, target, step, start=8, codes=16):
+    """Trim by prediction from the measured step: start, the predicted code, then one neighbour.
+
+    step is the expected change of the figure for one code, whose sign gives the direction.
+    A figure that does not move in that direction between the codes tried is an error.
+    Returns (code, figure, trials) as nearest_code does.
+    """
+    trials = {}
+
+    def figure(code):
+        if code not in trials:
+            trials[code] = measure(code)
+        return trials[code]
+
+    def clamp(code):
+        return min(max(code, 0), codes - 1)
+
+    def toward_target(code, slope):
+        return 1 if (target - figure(code)) / slope > 0 else -1
+
+    def check(first, second):
+        slope = (figure(second) - figure(first)) / (second - first)
+        if slope == 0 or (slope > 0) != (step > 0):
+            raise MeasurementError(
+                f"codes {first} and {second} give {figure(first):g} and {figure(second):g}, "
+                f"not a figure that moves by {step:g} a code")
+        return slope
+
+    # first prediction from the expected step
+    predicted = clamp(start + round((target - figure(start)) / step))
+    if predicted == start:
+        predicted = clamp(start + toward_target(start, step))
+    measured = check(*sorted((start, predicted)))
+
+    # one neighbour of the prediction, on the side of the target
+    neighbour = clamp(predicted + toward_target(predicted, measured))
+    if neighbour != predicted:
+        check(*sorted((predicted, neighbour)))
+
+    best = min(trials, key=lambda code: abs(trials[code] - target))
+    return best, trials[best], trials

@@ -6,38 +6,107 @@ the detector's bias lines start as they do in use.
 from statistics import fmean
 
 from harvester import packets, spice
-from harvester.trim import nearest_code
+from harvester.trim import predicted_code
+from harvester.waveform import MeasurementError, crossings, sample
 
 TARGET_MA = 0.2
 VIN = 0.4
-TON_CODE = 6
 MID_SCALE = 8
+NOMINAL_TON_CODE = 6
+TARGET_IPK_MA = 5.0
+SHORT_IPK_MA = 4.25
+
+# a higher code trips later: about 0.16 mA less at turn-off for each code (fast_hot)
+STEP_MA = -0.16
+# relative change of the peak current for one on-time code
+ONTIME_STEP = 0.048
+
+# The decision delay runs from b falling through a to mp's gate at half VBAT. With mismatch the
+# second stage's own offset moves that crossing, so the figure is only a delay without it.
+DETECTOR_PROBES = ("v(xh.xzcd.a)", "v(xh.xzcd.b)", "v(vbat)")
+# the trip is looked for this long before each turn-off
+DECISION_WINDOW = 60e-9
 
 
-def turn_off_currents(run, name, header_text, code):
-    """The first packet starts from idle, the second follows a holdoff."""
-    return packets.run_packets(run["folder"], name, header_text, VIN, TON_CODE, code, packets=2)["ioff_ma"]
+def ontime_for(ipk_ma, ton_code, target_ma):
+    """On-time code predicted to move a measured peak current to target_ma."""
+    return min(max(ton_code + round((target_ma / ipk_ma - 1) / ONTIME_STEP), 0), 15)
+
+
+def decision_delays(columns, turn_offs):
+    """Time from the first stage's trip (b falling through a) to MP's gate at half VBAT, in ns."""
+    time = columns["time"]
+    difference = columns["v(xh.xzcd.b)"] - columns["v(xh.xzcd.a)"]
+    delays = []
+    for turn_off in turn_offs:
+        inside = (time > turn_off - DECISION_WINDOW) & (time < turn_off + 5e-9)
+        half = float(sample(time, columns["v(vbat)"], turn_off)) / 2
+        gate = crossings(time[inside], columns["gate"][inside], half)
+        trips = crossings(time[inside], difference[inside], 0.0, rising=False)
+        if len(gate) == 0:
+            raise MeasurementError(f"MP's gate does not cross {half:.3f} V near {turn_off:g} s")
+        trips = trips[trips < gate[0]]
+        if len(trips) == 0:
+            raise MeasurementError(f"the first stage does not trip within {DECISION_WINDOW:g} s of {gate[0]:g} s")
+        delays.append((gate[0] - trips[-1]) * 1e9)
+    return delays
 
 
 def main():
     run = packets.corner()
     trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
+    corner_header = spice.header(run["header"])
+
+    # on-time code for this sample from one packet at the nominal code
+    probe = packets.run_packets(run["folder"], "ontime_probe", trim_header, VIN, NOMINAL_TON_CODE, MID_SCALE)
+    ton_code = ontime_for(probe["ipk_ma"][0], NOMINAL_TON_CODE, TARGET_IPK_MA)
 
     def current(code):
-        return fmean(turn_off_currents(run, f"trim_code{code}", trim_header, code))
+        figures = packets.run_packets(run["folder"], f"trim_code{code}", trim_header, VIN, ton_code, code, packets=2)
+        return fmean(figures["ioff_ma"])
 
-    # a higher code trips later, so the current at turn-off falls with the code
-    code, trimmed, trials = nearest_code(current, TARGET_MA, increasing=False)
+    code, trimmed, trials = predicted_code(current, TARGET_MA, STEP_MA, start=MID_SCALE)
     for tried, value in sorted(trials.items()):
         print(f"trial code {tried}: {value:.4f} mA")
-
-    corner_header = spice.header(run["header"])
+    print(f"ton_code = {ton_code}")
+    print(f"ipk_ton{NOMINAL_TON_CODE}_ma = {probe['ipk_ma'][0]:.6g}")
     print(f"zcd_code = {code}")
     print(f"ioff_trim_ma = {trimmed:.6g}")
-    for value in turn_off_currents(run, "corner", corner_header, code):
+    print(f"zcd_trials = {len(trials)}")
+
+    columns = {}
+    figures = packets.run_packets(run["folder"], "corner", corner_header, VIN, ton_code, code,
+                                  packets=2, probes=DETECTOR_PROBES, columns=columns)
+    for value in figures["ioff_ma"]:
         print(f"ioff_ma = {value:.6g}")
-    for value in turn_off_currents(run, "untrimmed", corner_header, MID_SCALE):
+    for value in figures["ipk_ma"]:
+        print(f"ipk_ma = {value:.6g}")
+    for value in decision_delays(columns, figures["turn_offs"]):
+        print(f"decision_delay_ns = {value:.4g}")
+
+    # shortest dead time: the lowest peak current that the on-time trim allows
+    short_code = ontime_for(figures["ipk_ma"][0], ton_code, SHORT_IPK_MA)
+    short = packets.run_packets(run["folder"], "short_dead_time", corner_header, VIN, short_code, code)
+    print(f"ton_code_short = {short_code}")
+    print(f"ipk_short_ma = {short['ipk_ma'][0]:.6g}")
+    print(f"ioff_ma = {short['ioff_ma'][0]:.6g}")
+
+    for value in packets.run_packets(run["folder"], "untrimmed", corner_header, VIN, ton_code, MID_SCALE,
+                                     packets=2)["ioff_ma"]:
         print(f"ioff_untrimmed_ma = {value:.6g}")
+
+
+def trim_code(run, ton_code):
+    """Detector code trimmed at 27 C and 1.80 V, and the current at MP turn-off there."""
+    trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
+
+    def current(code):
+        figures = packets.run_packets(run["folder"], f"zcd_trim_code{code}", trim_header, VIN, ton_code, code,
+                                      packets=2)
+        return fmean(figures["ioff_ma"])
+
+    code, trimmed, _ = predicted_code(current, TARGET_MA, STEP_MA, start=MID_SCALE)
+    return code, trimmed
 
 
 if __name__ == "__main__":

@@ -36,3 +36,27 @@ def test_only_the_first_packets_are_measured():
     figures = packet_figures(two_packets(), 1)
     assert figures["ipk_ma"] == pytest.approx([5.0], abs=0.02)
     assert figures["ioff_ma"] == pytest.approx([0.3], abs=0.05)
+
+
+from harvester.packets import check_names, photocurrent
+
+
+def test_photocurrent_leaves_125_ua_at_the_target():
+    # the junction draws about 0.5 uA at 0.40 V and 27 C
+    assert photocurrent(0.4) == pytest.approx(125.5e-6, abs=0.1e-6)
+    assert photocurrent(0.5) > photocurrent(0.4) > photocurrent(0.3) > 125e-6
+
+
+def test_vector_names_are_checked(tmp_path):
+    path = tmp_path / "packets.txt"
+    path.write_text(" time i(lcoil) v(xh.mn_on) v(xh.gp)\n 0 0 0 0\n 1e-9 0 0 0\n")
+    check_names(str(path), ["i(lcoil)", "v(xh.mn_on)", "v(xh.gp)"])
+    with pytest.raises(MeasurementError):
+        check_names(str(path), ["v(xh.mn_on)", "i(lcoil)", "v(xh.gp)"])
+    with pytest.raises(MeasurementError):
+        check_names(str(path), ["i(lcoil)", "v(xh.mn_on)"])
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        check_names(str(tmp_path / "packets.txt"), ["i(lcoil)"])

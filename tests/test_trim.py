@@ -37,3 +37,57 @@ def test_wrong_direction_ends_at_a_range_end():
 def test_flat_figure_fails():
     with pytest.raises(MeasurementError):
         nearest_code(lambda code: 1.0, 0.2, increasing=None)
+
+
+from harvester.trim import predicted_code
+
+
+def counted(function):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return function(code)
+
+    return measure, calls
+
+
+@pytest.mark.parametrize("target, expected", [(0.2, 8), (0.5, 6), (-0.3, 10), (1.9, 0), (-1.5, 15), (0.29, 8), (0.31, 7)])
+def test_predicted_code_linear(target, expected):
+    # 0.2 mA a code, falling with the code, 0.2 mA at code 8
+    measure, calls = counted(linear(-0.2, 1.8))
+    code, figure, trials = predicted_code(measure, target, step=-0.2)
+    assert code == expected
+    assert figure == pytest.approx(1.8 - 0.2 * expected)
+    assert len(calls) == len(set(calls)) <= 3
+
+
+def test_predicted_code_with_a_step_unlike_the_expected_one():
+    # the real step is 0.3 mA and the expected one 0.2 mA: code 6 (0.4 mA) is nearest 0.45 mA
+    measure, calls = counted(linear(-0.3, 2.2))
+    code, figure, _ = predicted_code(measure, 0.45, step=-0.2)
+    assert code == 6
+    assert figure == pytest.approx(0.4)
+    assert len(calls) <= 3
+
+
+def test_predicted_code_rising_figure():
+    code, _, _ = predicted_code(linear(0.225, 5.0 - 6 * 0.225), 5.0, step=0.225, start=8)
+    assert code == 6
+
+
+def test_predicted_code_flat_figure_fails():
+    with pytest.raises(MeasurementError):
+        predicted_code(lambda code: 0.7, 0.2, step=-0.2)
+
+
+def test_predicted_code_wrong_direction_fails():
+    with pytest.raises(MeasurementError):
+        predicted_code(linear(0.2, -1.4), 0.5, step=-0.2)
+
+
+def test_predicted_code_non_monotonic_figure_fails():
+    # falls from 8 to the prediction, then turns back up at the neighbour
+    figures = {8: 1.0, 12: 0.3, 13: 0.6}
+    with pytest.raises(MeasurementError):
+        predicted_code(figures.__getitem__, 0.2, step=-0.2)

@@ -25,15 +25,16 @@ vil lsense lx 0
 * blocks, each supply through its own ammeter
 vips vbat vbat_ps 0
 viz vbat vbat_z 0
-xps lx vin vbat_ps 0 mn_on mp_on damp power_stage
-xz lx vbat_z 0 ibias en arm zero trim3 trim2 trim1 trim0 zcd
+xps lx vin vbat_ps 0 mn_on mp_on damp gp power_stage
+xz lx vbat_z 0 ibias en arm zero trim3 trim2 trim1 trim0 gp zcd
 ibias ibias 0 50n
 xload zero 0 0 vbat vbat zero_load sky130_fd_sc_hd__inv_1
 
 * static copy of the detector
 vstatic vbat_static 0 {vdd}
 vsweep lx_static vbat_static 0
-xstatic lx_static vbat_static 0 ibias_static vdd_static vdd_static zero_static trim3 trim2 trim1 trim0 zcd
+* mp held on, so the sense switch conducts and the trip sinks run
+xstatic lx_static vbat_static 0 ibias_static vdd_static vdd_static zero_static trim3 trim2 trim1 trim0 0 zcd
 istatic ibias_static 0 50n
 vhigh vdd_static 0 {vdd}
 
@@ -80,7 +81,7 @@ set vtrip_v = $&vtrip
 let vtrip_mv = vtrip*1e3
 set vtrip_mv_v = $&vtrip_mv
 
-save v(lx) v(vbat) i(vil) i(vips) i(viz) v(zero) v(xps.gp) v(xstatic.c) @m.xps.xmp.msky130_fd_pr__pfet_01v8[id]
+save v(lx) v(vbat) i(vil) i(vips) i(viz) v(zero) v(gp) v(xstatic.c) @m.xps.xmp.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 2.2u 0 0.5n
 
 * on-resistances at about half the peak current
@@ -108,8 +109,8 @@ while k < 2
   let tdr = tdrain[k]
   let tend = ts + 990n
   meas tran ipk max i(vil) from=$&ts to=$&tend
-  meas tran toff when v(xps.gp)=$half_v rise=1 td=$&tdr
-  meas tran ioff find i(vil) when v(xps.gp)=$half_v rise=1 td=$&tdr
+  meas tran toff when v(gp)=$half_v rise=1 td=$&tdr
+  meas tran ioff find i(vil) when v(gp)=$half_v rise=1 td=$&tdr
   meas tran tzero when v(zero)=$half_v rise=1 td=$&tdr
   let tsettle = tdr + 20n
   meas tran ttrip when vlx_bat=$vtrip_v fall=1 td=$&tsettle
@@ -190,7 +191,7 @@ foreach code 0 15
   let vt_mv = vt*1e3
   set vtrip_$code = $&vt_mv
   tran 0.1n 1.1u 0 0.5n
-  meas tran ioff_c find i(vil) when v(xps.gp)=$half_v rise=1 td=798n
+  meas tran ioff_c find i(vil) when v(gp)=$half_v rise=1 td=798n
   let ioff_c_ma = ioff_c*1e3
   set ioff_$code = $&ioff_c_ma
 end
