@@ -139,6 +139,13 @@ Slow second stage
    decision now takes 11 ns at tt, 8 to 9 ns at fast_hot and 15 to 16 ns at slow_cold (no
    mismatch), so slow_cold is still outside 10 plus or minus 3 ns.
 
+Late decision in some slow_cold samples (open)
+   Cause: not found yet. In sample 2 of a 5-sample run the second-stage output crossed the
+   logic threshold 17 ns before ZERO rose, and the current at turn-off moved by only 0.01 mA
+   a code (-0.49 mA at code 3, -0.52 mA at code 8), so the trim could not reach the window
+   and the shortest dead-time case gave -0.46 mA (zcd, slow_cold, 5 samples).
+   Fix: none yet.
+
 Detector bench
 --------------
 
