@@ -43,4 +43,8 @@ xmd damp_mid DAMP VIN VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 * 2.9 kohm (op, tt): 0.5 sqrt(L/C) for 47 uH and about 1 pF at LX, of which this block is 0.75 pF (ac, tt)
 xrd LX damp_mid VSS sky130_fd_pr__res_high_po w=0.69 l=5
 
+* wiring from the chains to the switches
+cw_gn GN VSS 0.1p $ estimated wire load
+cw_gp GP VSS 0.1p $ estimated wire load
+
 .ends power_driver
