@@ -1,4 +1,4 @@
-.subckt zcd LX VBAT VSS IBIAS EN ARM ZERO TRIM3 TRIM2 TRIM1 TRIM0 GP
+.subckt zcd LX VBAT VSS IBIAS EN GP GP_B A B S R
 
 * LX and VBAT are Kelvin taps at the drain and source of mp, routed apart from the power metal. In
 * the schematic they are the same nets as the power stage's.
@@ -7,14 +7,6 @@
 * The 50 nA reference stays on between packets, so this line is held at no cost to the block. The
 * diode is one finger of the pair, so the pair current is 48 times the reference at every corner.
 xm0 IBIAS IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 3.2 pF holds the line against the gate charge drawn when EN and LX switch
-xchold IBIAS VBAT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-
-* sink line
-* one finger copy of the reference into an nmos unit; every sink below is made of that unit
-xmn0 nb IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcnb nb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * sense switch and hold
 * The sense switch is a 1/1000 replica of mp (same length, gate on GP), so the sink currents below
@@ -22,135 +14,20 @@ xcnb nb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * open and the hold device keeps the sense node at VBAT, so the pair never starts a drain phase
 * from LX near 0 V. The sense switch sits in its own n-well with a guard ring, because its LX
 * side swings a diode drop beyond both rails; its body is tied to VBAT.
-xss s GP LX VBAT sky130_fd_pr__pfet_01v8 w=0.9 l=0.18 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xsh s gp_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.9 l=0.18 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xss S GP LX VBAT sky130_fd_pr__pfet_01v8 w=0.9 l=0.18 ad=0.261 as=0.261 pd=2.38 ps=2.38
+xsh S GP_B VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.9 l=0.18 ad=0.261 as=0.261 pd=2.38 ps=2.38
 * always on, matches the sense switch
-xsr r VSS VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.9 l=0.18 ad=0.261 as=0.261 pd=2.38 ps=2.38
-xigp_p gp_b GP VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xigp_n gp_b GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsr R VSS VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.9 l=0.18 ad=0.261 as=0.261 pd=2.38 ps=2.38
 
 * common-gate pair
-xm1 a IBIAS r VBAT sky130_fd_pr__pfet_01v8 w=96 l=1 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
-xm2 b IBIAS s VBAT sky130_fd_pr__pfet_01v8 w=96 l=1 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
+xm1 A IBIAS R VBAT sky130_fd_pr__pfet_01v8 w=96 l=1 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
+xm2 B IBIAS S VBAT sky130_fd_pr__pfet_01v8 w=96 l=1 nf=48 ad=13.92 as=14.5 pd=109.92 ps=114.5
 
 * pair loads
-xm3 a a ns VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm4 b a ns VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm3 A A ns VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm4 B A ns VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=7 mult=7 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * one unit in eight as a diode sets the gain and time constant at b
-xm4d b b ns VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm4d B B ns VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmen ns EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* sink switch
-* The early-trip and trim sinks only run while mp is on. Drawn through the hold device during
-* energize they would start b far on the zero side, which the first stage could not leave in
-* time at fast_hot.
-xmsk nsk gp_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* early trip
-* 16 units (0.8 uA) drawn through the sense switch
-xme s nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* offset trim
-* binary sinks, each drawn through the sense switch (bit low) or the reference switch (bit high),
-* one unit (50 nA) a step, about 0.16 mA of inductor current at fast_hot
-xu0 t0 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu1 t1 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu2 t2 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xu3 t3 nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xss0 s trim_b0 t0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr0 r TRIM0 t0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xss1 s trim_b1 t1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr1 r TRIM1 t1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xss2 s trim_b2 t2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr2 r TRIM2 t2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xss3 s trim_b3 t3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsr3 r TRIM3 t3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xti0p trim_b0 TRIM0 VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xti0n trim_b0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xti1p trim_b1 TRIM1 VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xti1n trim_b1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xti2p trim_b2 TRIM2 VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xti2n trim_b2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xti3p trim_b3 TRIM3 VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xti3n trim_b3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* second stage, armed only
-* compares b with a, so the systematic offset of the two stages cancels
-xm5a p7 a ns2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm5b c b ns2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7 p7 p7 VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm8 c p7 VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmarm ns2 ARM nt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, 180 sink units (9 uA)
-xmtail nt nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=180 mult=180 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* while ARM is low both mirror nodes are pulled to VBAT. A pull-down on c would find a path through
-* m5b and m5a.
-xmoff p7 ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmcl c ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xia1p arm_b ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xia1n arm_b ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* logic level
-* skewed to a low threshold, so c needs less swing before the decision
-xic1p cb c VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xic1n cb c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xic2p cbuf cb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xic2n cbuf cb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* blanking after ARM
-xbs dsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xbsw d arm_b dsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbdis d arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xid1p d_b d VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xid1n d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xid2p arm_late d_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xid2n arm_late d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* not-zero seen while armed
-* ZERO can only set once the comparator has been on the not-zero side after ARM, so a first
-* stage that has not caught up with LX cannot end the drain phase at once
-xn1p1 seen_s cb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn1p2 seen_s ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn1n1 seen_s cb n1m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn1n2 n1m ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2p1 seen seen_s VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2p2 seen seen_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2n1 seen seen_s n2m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2n2 n2m seen_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn3p1 seen_b ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn3p2 seen_b seen VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn3n1 seen_b ARM n3m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn3n2 n3m seen VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* set gate and latch, cleared by ARM low
-* ZERO holds once set, so ringing at LX after mp opens cannot clear it
-xg1p1 s_b cbuf VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg1p2 s_b arm_late VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg1p3 s_b seen VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg1n1 s_b cbuf g1m VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1n2 g1m arm_late g1l VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg1n3 g1l seen VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xg2p1 q s_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg2p2 q qb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg2n1 q s_b g2m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg2n2 g2m qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg3p1 qb ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg3p2 qb q VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg3n1 qb ARM g3m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xg3n2 g3m q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xzp ZERO qb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xzn ZERO qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* internal wiring
-cw_s s VSS 10f $ estimated wire load
-cw_r r VSS 10f $ estimated wire load
-cw_a a VSS 5f $ estimated wire load
-cw_b b VSS 5f $ estimated wire load
-cw_c c VSS 3f $ estimated wire load
-cw_nb nb VSS 10f $ estimated wire load
-cw_gp_b gp_b VSS 3f $ estimated wire load
-cw_seen seen VSS 2f $ estimated wire load
-cw_zero_set s_b VSS 2f $ estimated wire load
 
 .ends zcd

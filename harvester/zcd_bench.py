@@ -23,7 +23,7 @@ ONTIME_STEP = 0.048
 
 # The decision delay runs from b falling through a to mp's gate at half VBAT. With mismatch the
 # second stage's own offset moves that crossing, so the figure is only a delay without it.
-DETECTOR_PROBES = ("v(xh.xzcd.a)", "v(xh.xzcd.b)", "v(vbat)")
+DETECTOR_PROBES = ("v(xh.zcd_a)", "v(xh.zcd_b)", "v(vbat)")
 # the trip is looked for this long before each turn-off
 DECISION_WINDOW = 60e-9
 
@@ -36,7 +36,7 @@ def ontime_for(ipk_ma, ton_code, target_ma):
 def decision_delays(columns, turn_offs):
     """Time from the first stage's trip (b falling through a) to MP's gate at half VBAT, in ns."""
     time = columns["time"]
-    difference = columns["v(xh.xzcd.b)"] - columns["v(xh.xzcd.a)"]
+    difference = columns["v(xh.zcd_b)"] - columns["v(xh.zcd_a)"]
     delays = []
     for turn_off in turn_offs:
         inside = (time > turn_off - DECISION_WINDOW) & (time < turn_off + 5e-9)

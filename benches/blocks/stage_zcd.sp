@@ -3,6 +3,7 @@ power stage and zero-current detector, one packet from idle and one back to back
 .include ../../circuits/power_stage.sp
 .include ../../circuits/power_driver.sp
 .include ../../circuits/zcd.sp
+.include ../../circuits/zcd_decision.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8
@@ -28,7 +29,8 @@ vips vbat vbat_ps 0
 viz vbat vbat_z 0
 xdrive lx vin vbat_ps 0 mn_on mp_on damp gn gp power_driver
 xps lx vbat_ps 0 gn gp power_stage
-xz lx vbat_z 0 ibias en arm zero trim3 trim2 trim1 trim0 gp zcd
+xz lx vbat_z 0 ibias en gp gp_b za zb zs zr zcd
+xzd vbat_z 0 ibias arm zero trim3 trim2 trim1 trim0 gp gp_b za zb zs zr zcd_decision
 ibias ibias 0 50n
 xload zero 0 0 vbat vbat zero_load sky130_fd_sc_hd__inv_1
 
@@ -36,7 +38,8 @@ xload zero 0 0 vbat vbat zero_load sky130_fd_sc_hd__inv_1
 vstatic vbat_static 0 {vdd}
 vsweep lx_static vbat_static 0
 * mp held on, so the sense switch conducts and the trip sinks run
-xstatic lx_static vbat_static 0 ibias_static vdd_static vdd_static zero_static trim3 trim2 trim1 trim0 0 zcd
+xstatic lx_static vbat_static 0 ibias_static vdd_static 0 sgp_b sa sb ss sr zcd
+xstaticd vbat_static 0 ibias_static vdd_static zero_static trim3 trim2 trim1 trim0 0 sgp_b sa sb ss sr zcd_decision
 istatic ibias_static 0 50n
 vhigh vdd_static 0 {vdd}
 
@@ -78,12 +81,12 @@ set num_threads=1
 dc vsweep -15m 15m 0.05m
 let half = v(vbat_static)[0]/2
 set half_v = $&half
-meas dc vtrip when v(xstatic.c)=$half_v
+meas dc vtrip when v(xstaticd.c)=$half_v
 set vtrip_v = $&vtrip
 let vtrip_mv = vtrip*1e3
 set vtrip_mv_v = $&vtrip_mv
 
-save v(lx) v(vbat) i(vil) i(vips) i(viz) v(zero) v(gp) v(xstatic.c) @m.xps.xmp.msky130_fd_pr__pfet_01v8[id]
+save v(lx) v(vbat) i(vil) i(vips) i(viz) v(zero) v(gp) v(xstaticd.c) @m.xps.xmp.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 2.2u 0 0.5n
 
 * on-resistances at about half the peak current
@@ -189,7 +192,7 @@ foreach code 0 15
     alter vtrim0 dc=$half_v*2
   end
   dc vsweep -15m 15m 0.05m
-  meas dc vt when v(xstatic.c)=$half_v
+  meas dc vt when v(xstaticd.c)=$half_v
   let vt_mv = vt*1e3
   set vtrip_$code = $&vt_mv
   tran 0.1n 1.1u 0 0.5n
