@@ -12,8 +12,4 @@ xmn LX GN VSS VSS sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=
 * for the block, against 0.03 nA/um at l 0.18 for 19% more resistance.
 xmp LX GP VBAT VBAT sky130_fd_pr__pfet_01v8 w=900 l=0.18 nf=90 ad=130.5 as=133.4 pd=926.1 ps=946.68
 
-* gate wiring
-cw_gn gn VSS 0.1p $ estimated wire load
-cw_gp GP VSS 0.1p $ estimated wire load
-
 .ends power_stage

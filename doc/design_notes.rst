@@ -59,3 +59,29 @@ Bias
 A weak-inversion beta multiplier with a 1.3 Mohm res_high_po resistor gives 50 nA references,
 rising 13% from 27 to 70 C. Only the on-time threshold needs a term that follows temperature,
 and it takes it from this current.
+
+Layout
+------
+
+The power stage and the detector are each split into a drawn cell and a schematic cell, so that
+the parts whose parasitics and matching decide the converter's figures are drawn first. The
+drawn power stage (power_stage) holds MN and MP alone, and the gate chains, the break-before-make
+sensing and the damping switch are in power_driver. The drawn detector (zcd) holds the bias
+diode, the common-gate pair, its loads and footer, and the sense, hold and reference switches,
+and the second stage, latches, sinks and trim are in zcd_decision. The schematic cells keep
+their estimated wire loads until they are drawn.
+
+MN (80 fingers of 10 um) and MP (90 fingers of 10 um) are finger arrays drawn by
+layout/power_stage.py. MN sits in a p+ ring to VSS, and that ring sits inside an n+ ring to
+VBAT whose side is shared with MP's own n+ ring, so a ring stands between the two switches and
+collects the carriers that LX injects when it swings a diode drop beyond either rail. Sources
+are strapped in the upper half of the fingers and drains in the lower half, by metal 2 straps
+4.4 um wide, and LX leaves between the switches on a 4 um strap, about 1.1 mA a um at the 5 mA
+peak. The detector's LX and VBAT pins are Kelvin taps on one drain and one source column of MP,
+so they carry no switch current.
+
+Magic extracts every finger as its own device. The netlist that the converter's benches
+simulate keeps the extracted capacitance and merges the identical parallel fingers into one
+instance with m and mult (tools/merge_fingers.py), which halves the CPU time of the harvest run
+against the 170-device netlist and leaves its figures unchanged (86.98% against 86.93% for the
+schematic, harvest, tt).
