@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl harvest test pytest signoff sequencer tables plots clean
+.PHONY: all setup rtl harvest test pytest signoff sequencer tables plots step_check fine_harvest clean
 
 all: rtl
 
@@ -18,6 +18,36 @@ build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 # whole converter at typical
 harvest: setup rtl
 	signoff sim signoff/harvester.toml harvest --corner tt
+
+# each command bench at its step and at half of it, nominal parts; a missed rule fails the target
+STEP_BENCHES ?= harvest zcd ontime
+STEP_CORNERS ?= tt fast_hot
+step_check: setup rtl
+	@mkdir -p build/step
+	@status=0; \
+	for bench in $(STEP_BENCHES); do \
+	  for corner in $(STEP_CORNERS); do \
+	    for scale in 1 0.5; do \
+	      echo "$$bench at $$corner, step scale $$scale"; \
+	      SPICE_STEP_SCALE=$$scale signoff sim signoff/harvester.toml $$bench --corner $$corner --samples 0 -j 2 \
+	        --out build/step/$$bench-$$corner-$$scale > build/step/$$bench-$$corner-$$scale.log 2>&1; \
+	    done; \
+	    $(PYTHON) tools/step_check.py $$bench build/step/$$bench-$$corner-1 build/step/$$bench-$$corner-0.5 \
+	      || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# harvest at a 2 ns cap at every corner, trims at their own step; figures in build/fine/*.log
+FINE_STEP_NS ?= 2
+fine_harvest: setup rtl
+	@mkdir -p build/fine
+	@for corner in tt slow_cold fast_hot; do \
+	  echo "fine harvest at $$corner, $(FINE_STEP_NS) ns cap"; \
+	  HARVEST_STEP_NS=$(FINE_STEP_NS) signoff sim signoff/harvester.toml harvest --corner $$corner -j 2 \
+	    --out build/fine/harvest-$$corner > build/fine/harvest-$$corner.log 2>&1; \
+	  cat build/fine/harvest-$$corner.log; \
+	done
 
 sequencer:
 	sh benches/sequencer/run.sh

@@ -1,5 +1,6 @@
-* hysteretic comparator, trip points and one packet of vIN
+* hysteretic comparator, trip points and one packet of vIN through the cell
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../circuits/bias.sp
 .include ../circuits/hysteretic.sp
 .param vdd=1.8
@@ -10,33 +11,40 @@ rbat bat_source vbat 0.5
 cbat vbat 0 1u
 
 xbias vbat 0 ib_hyst ib_ontime ib_zcd bias
-xload_ontime ib_ontime ib_ontime vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_ontime ib_ontime ib_ontime vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 vref vref_source 0 0.4
 rref vref_source vref 10k
 
-* quasi-static triangle at 0.05 mV/us, then the 50 uW ramp from 0.395 V
+* 50 uW cell and the input capacitor
+iph 0 cell 125.5u
+dcell cell 0 pv_junction
+.model pv_junction d(is=2.2e-10 n=2 xti=0 eg=0.6)
+rcell cell vin 20
+cin vin 0 100n
+.ic v(vin)=0.394
+
+* the converter's draw from vIN, a bench stand-in for the inductor current
+* 125 uA holds vIN, 5 uA either side moves it at 0.05 mV/us, and none lets the cell ramp it at 1.25 mV/us
 * the control block adds the packet once it knows when FIRE rises
-vin_source vin_source 0 pwl(0 0.394 150u 0.394 470u 0.41 790u 0.394 800u 0.395 830u 0.4325)
-rin vin_source vin 20
+idraw vin 0 pwl(0 125u 150u 125u 150.1u 120u 470u 120u 470.1u 130u 790u 130u 790.1u 125u 800u 125u 800.1u 0)
 
 xcomparator vin vref vbat 0 ib_hyst fire hysteretic
-* kit inverter input
-cfire fire 0 2f
+xbuffer fire 0 0 vbat vbat fire_l sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(vin) v(fire) v(vref) v(vbat) i(vbat_source)
+save v(vin) v(fire_l) v(vref) v(vbat) i(vbat_source)
 tran 50n 830u
 
 let half = 0.5*v(vbat)[length(v(vbat))-1]
 let t_up = -1
 let t_down = -1
 let t_fire = -1
-meas tran t_up when v(fire)=half rise=1 from=150u to=470u
-meas tran t_down when v(fire)=half fall=1 from=470u to=790u
-meas tran t_fire when v(fire)=half rise=1 from=800u
+meas tran t_up when v(fire_l)=half rise=1 from=150u to=470u
+meas tran t_down when v(fire_l)=half fall=1 from=470u to=790u
+meas tran t_fire when v(fire_l)=half rise=1 from=800u
 
 if t_up > 0 & t_down > 0 & t_fire > 0
   meas tran v_up find v(vin) at=t_up
@@ -63,56 +71,64 @@ if t_up > 0 & t_down > 0 & t_fire > 0
   let ibat_idle_na = -1e9*i_idle
   echo "ibat_idle_na = $&ibat_idle_na"
 
-  * one packet: 1 us after FIRE rises, vIN falls 19 mV in 0.75 us, then rises again
+  * one packet 1 us after FIRE rises: the inductor current of a 5 mA packet at 0.40 V
+  * (0.59 us up, 0.17 us down) draws 1.9 nC, about 19 mV from the input capacitor
   * the run ends 8 us later, still below the upper trip point
-  let ramp = 1.25e3
   let t_start = t_fire+1u
-  let v_start = 0.395+ramp*(t_start-800u)
-  let t_stop = t_start+0.75u
-  let v_stop = v_start-0.019
+  let t_peak = t_start+0.59u
+  let t_stop = t_peak+0.17u
   let t_end = t_stop+8u
-  let v_end = v_stop+ramp*8u
-  let points = vector(16)
+  let points = vector(24)
   let points[0] = 0
-  let points[1] = 0.394
+  let points[1] = 125u
   let points[2] = 150u
-  let points[3] = 0.394
-  let points[4] = 470u
-  let points[5] = 0.41
-  let points[6] = 790u
-  let points[7] = 0.394
-  let points[8] = 800u
-  let points[9] = 0.395
-  let points[10] = t_start
-  let points[11] = v_start
-  let points[12] = t_stop
-  let points[13] = v_stop
-  let points[14] = t_end
-  let points[15] = v_end
-  alter @vin_source[pwl] = points
+  let points[3] = 125u
+  let points[4] = 150.1u
+  let points[5] = 120u
+  let points[6] = 470u
+  let points[7] = 120u
+  let points[8] = 470.1u
+  let points[9] = 130u
+  let points[10] = 790u
+  let points[11] = 130u
+  let points[12] = 790.1u
+  let points[13] = 125u
+  let points[14] = 800u
+  let points[15] = 125u
+  let points[16] = 800.1u
+  let points[17] = 0
+  let points[18] = t_start
+  let points[19] = 0
+  let points[20] = t_peak
+  let points[21] = 5m
+  let points[22] = t_stop
+  let points[23] = 0
+  alter @idraw[pwl] = points
   set t_packet = $&t_start
+  set t_drained = $&t_stop
+  set t_last = $&t_end
   tran 50n $&t_end
   let half = 0.5*v(vbat)[length(v(vbat))-1]
 
   * rising edges after the triangle, one more if FIRE never falls (the sequencer would re-arm)
   let edges = 0
   let t_edge = -1
-  meas tran t_edge when v(fire)=half rise=1 from=795u
+  meas tran t_edge when v(fire_l)=half rise=1 from=795u
   if t_edge > 0
     let edges = 1
     let t_edge = -1
-    meas tran t_edge when v(fire)=half rise=2 from=795u
+    meas tran t_edge when v(fire_l)=half rise=2 from=795u
     if t_edge > 0
       let edges = 2
       let t_edge = -1
-      meas tran t_edge when v(fire)=half rise=3 from=795u
+      meas tran t_edge when v(fire_l)=half rise=3 from=795u
       if t_edge > 0
         let edges = 3
       end
     end
   end
   let t_fall = -1
-  meas tran t_fall when v(fire)=half fall=1 from=795u
+  meas tran t_fall when v(fire_l)=half fall=1 from=795u
   if t_fall < 0
     let edges = edges+1
   else
@@ -121,6 +137,10 @@ if t_up > 0 & t_down > 0 & t_fire > 0
   end
   let packets_per_event = edges
   echo "packets_per_event = $&packets_per_event"
+  meas tran droop_low min v(vin) from=$t_packet to=$t_last
+  meas tran droop_high find v(vin) at=$t_packet
+  let droop_mv = 1e3*(droop_high-droop_low)
+  echo "droop_mv = $&droop_mv"
 else
   echo "trip point measure failed"
 end

@@ -1,18 +1,38 @@
 """Figures of the whole-converter run, from the vectors that the harvest deck writes."""
-import os
 import sys
 
 import numpy as np
 
-from harvester.waveform import MeasurementError, crossings, extremes, mean, read_wrdata, sample, time_beyond
+from harvester.waveform import (MeasurementError, crossings, extremes, mean, read_wrdata, sample, time_above,
+                                time_beyond, window)
 
 CELL_RESISTANCE = 20.0
-SETTLE_EDGES = 3
+SETTLE_EDGES = 2
 WINDOW_EDGES = 20
 STRESS_LIMIT = 1.95
+HOLDOFF_RUNS = 3
 
-VECTORS = ["vin", "cell", "bat", "ibat", "il", "fire", "mn_on", "mp_on",
-           "lx", "vbat", "mn_gate", "mp_gate", "damp_gate", "damp_drain", "zcd_bias", "zcd_a", "zcd_b"]
+# column name and the vector that the deck saves, in file order
+VECTORS = [
+    ("vin", "v(vin)"),
+    ("cell", "v(cell)"),
+    ("bat", "v(bat)"),
+    ("ibat", "i(vbat)"),
+    ("il", "i(lcoil)"),
+    ("fire", "v(xh.fire_l)"),
+    ("done", "v(xh.done_l)"),
+    ("mn_on", "v(xh.mn_on)"),
+    ("mp_on", "v(xh.mp_on)"),
+    ("lx", "v(lx)"),
+    ("vbat", "v(vbat)"),
+    ("mn_gate", "v(xh.xstage.gn)"),
+    ("mp_gate", "v(xh.xstage.gp)"),
+    ("damp_gate", "v(xh.damp_b)"),
+    ("damp_drain", "v(xh.xstage.damp_mid)"),
+    ("zcd_bias", "v(xh.ib_zcd)"),
+    ("zcd_a", "v(xh.xzcd.a)"),
+    ("zcd_b", "v(xh.xzcd.b)"),
+]
 
 # drain, gate, source and body of each device whose voltages are watched
 DEVICES = {
@@ -24,42 +44,72 @@ DEVICES = {
 }
 
 
-def packet_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGES):
+def vector_names():
+    return " ".join(vector for _, vector in VECTORS)
+
+
+def read(path, stop):
+    columns = read_wrdata(path, [name for name, _ in VECTORS], [vector for _, vector in VECTORS], stop)
+    columns["gnd"] = np.zeros_like(columns["time"])
+    return columns
+
+
+def measurement_window(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGES):
+    """Rising edges of fire, and the window from the first counted edge to the last."""
     time = columns["time"]
-    supply = float(np.median(columns["bat"]))
-    threshold = supply / 2
+    threshold = float(np.median(columns["bat"])) / 2
     fire_edges = crossings(time, columns["fire"], threshold)
     if len(fire_edges) < settle_edges + window_edges + 1:
         raise MeasurementError(f"{len(fire_edges)} rising edges of fire, need {settle_edges + window_edges + 1}")
-    start, stop = fire_edges[settle_edges], fire_edges[settle_edges + window_edges]
+    edges = fire_edges[settle_edges:settle_edges + window_edges + 1]
+    return threshold, edges
+
+
+def first_after(edges, moment, what):
+    following = edges[edges > moment]
+    if len(following) == 0:
+        raise MeasurementError(f"no {what} after {moment * 1e6:.3f} us")
+    return float(following[0])
+
+
+def packet_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGES):
+    time = columns["time"]
+    threshold, edges = measurement_window(columns, settle_edges, window_edges)
+    start, stop = edges[0], edges[-1]
 
     packet_edges = crossings(time, columns["mn_on"], threshold)
     packets = packet_edges[(packet_edges >= start) & (packet_edges < stop)]
     per_edge = []
-    for first, last in zip(fire_edges[settle_edges:settle_edges + window_edges],
-                           fire_edges[settle_edges + 1:settle_edges + window_edges + 1]):
-        per_edge.append(int(np.count_nonzero((packet_edges >= first) & (packet_edges < last))))
+    for first, last in zip(edges[:-1], edges[1:]):
+        count = int(np.count_nonzero((packet_edges >= first) & (packet_edges < last)))
+        if count == 0:
+            raise MeasurementError(f"the rising edge of fire at {first * 1e6:.3f} us started no packet")
+        per_edge.append(count)
 
     cell_current = (columns["cell"] - columns["vin"]) / CELL_RESISTANCE
     pin = mean(time, columns["vin"] * cell_current, start, stop)
     pout = mean(time, columns["bat"] * columns["ibat"], start, stop)
     if pin <= 0:
         raise MeasurementError(f"cell power {pin:g} W is not positive")
+    efficiency = 100 * pout / pin
+    if efficiency > 100:
+        raise MeasurementError(f"efficiency {efficiency:.1f}% is above 100%: check the current columns")
     low, high = extremes(time, columns["vin"], start, stop)
 
+    # each packet ends where MP turns off, so its peak is searched up to that edge only
     turn_offs = crossings(time, columns["mp_on"], threshold, rising=False)
-    turn_offs = turn_offs[(turn_offs >= start) & (turn_offs < stop)]
     peaks = []
+    currents = []
     for edge in packets:
-        following = turn_offs[turn_offs > edge]
-        end = following[0] if len(following) else stop
+        end = first_after(turn_offs, edge, "MP turn-off")
         inside = (time >= edge) & (time <= end)
-        peaks.append(float(columns["il"][inside].max()) if np.any(inside) else float("nan"))
+        peaks.append(float(columns["il"][inside].max()) * 1e3)
+        currents.append(float(sample(time, columns["il"], end)) * 1e3)
 
     return {
         "pin_uw": pin * 1e6,
         "pout_uw": pout * 1e6,
-        "efficiency_pct": 100 * pout / pin,
+        "efficiency_pct": efficiency,
         "vin_mean_v": mean(time, columns["vin"], start, stop),
         "vin_ripple_mv": (high - low) * 1e3,
         "packets": len(packets),
@@ -68,14 +118,63 @@ def packet_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGES
         "packets_per_fire_edge_min": min(per_edge),
         "packets_per_fire_edge_max": max(per_edge),
         "packet_rate_khz": len(packets) / (stop - start) * 1e-3,
-        "il_at_mp_off_ma": [float(value) * 1e3 for value in sample(time, columns["il"], turn_offs)],
-        "il_peak_ma": [value * 1e3 for value in peaks],
+        "il_at_mp_off_ma": currents,
+        "il_peak_ma": peaks,
         "window_us": [start * 1e6, stop * 1e6],
     }
 
 
+def holdoff_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGES):
+    """Margin of fire's fall before the end of a full holdoff, for each packet of the window.
+
+    The holdoff is entered when MP turns off and lasts three on-times with a reset gap between
+    each two. Fire's fall ends it early in normal operation, so its full length is built from the
+    packet's own on-time (start to DONE) and reset gap (DONE high) instead of being observed.
+    """
+    time = columns["time"]
+    threshold, edges = measurement_window(columns, settle_edges, window_edges)
+    start, stop = edges[0], edges[-1]
+    packet_edges = crossings(time, columns["mn_on"], threshold)
+    packets = packet_edges[(packet_edges >= start) & (packet_edges < stop)]
+    done_rises = crossings(time, columns["done"], threshold)
+    done_falls = crossings(time, columns["done"], threshold, rising=False)
+    turn_offs = crossings(time, columns["mp_on"], threshold, rising=False)
+    fire_falls = crossings(time, columns["fire"], threshold, rising=False)
+
+    margins = []
+    ratios = []
+    for edge in packets:
+        done_rise = first_after(done_rises, edge, "rise of DONE")
+        gap = first_after(done_falls, done_rise, "fall of DONE") - done_rise
+        entry = first_after(turn_offs, edge, "MP turn-off")
+        end = entry + HOLDOFF_RUNS * (done_rise - edge) + (HOLDOFF_RUNS - 1) * gap
+        fall = first_after(fire_falls, edge, "fall of fire")
+        margins.append((end - fall) * 1e9)
+        ratios.append((end - fall) / (fall - edge))
+    if not margins:
+        raise MeasurementError("no packet in the window")
+    return {"holdoff_margin_ns": margins, "holdoff_margin_ratio_min": min(ratios)}
+
+
+def transition_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGES, limit=STRESS_LIMIT):
+    """Time for which MN's drain-source voltage exceeds the limit, once for each packet."""
+    time = columns["time"]
+    threshold, edges = measurement_window(columns, settle_edges, window_edges)
+    start, stop = edges[0], edges[-1]
+    packet_edges = crossings(time, columns["mn_on"], threshold)
+    packets = packet_edges[(packet_edges >= start) & (packet_edges < stop)]
+    if len(packets) == 0:
+        raise MeasurementError("no packet in the window")
+    bounds = list(packets) + [stop]
+    over = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        t, drain = window(time, columns["lx"] - columns["gnd"], first, last)
+        over.append(time_above(t, drain, limit) * 1e9)
+    return {"mn_vds_over_ns": over}
+
+
 def stress_figures(columns, devices, limit=STRESS_LIMIT):
-    """Worst terminal voltages of each device, and how long each exceeds the limit."""
+    """Worst terminal voltages of each device over the run, and how long each exceeds the limit."""
     time = columns["time"]
     figures = {}
     for device, (drain, gate, source, body) in devices.items():
@@ -84,7 +183,7 @@ def stress_figures(columns, devices, limit=STRESS_LIMIT):
             difference = columns[high] - columns[low]
             worst = difference[np.argmax(np.abs(difference))]
             figures[f"{device}_{name}_worst_v"] = float(worst)
-            figures[f"{device}_{name}_over_ns"] = time_beyond(time, difference, limit) * 1e9
+            figures[f"{device}_{name}_over_total_ns"] = time_beyond(time, difference, limit) * 1e9
     return figures
 
 
@@ -93,18 +192,4 @@ def print_figures(figures, stream=sys.stdout):
         values = value if isinstance(value, list) else [value]
         for item in values:
             stream.write(f"{name} = {item:.6g}\n")
-
-
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    columns = read_wrdata(os.path.join(folder, "harvest.txt"), VECTORS)
-    columns["gnd"] = columns["time"] * 0
-    print_figures(packet_figures(columns))
-    print_figures(stress_figures(columns, DEVICES))
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        sys.exit(f"harvest: {error}")
+    stream.flush()

@@ -1,6 +1,4 @@
 """Peak-current bench: on-time code trimmed at 27 C for the corner's process, then packets at the corner."""
-import os
-
 from harvester import packets, spice
 from harvester.trim import nearest_code
 
@@ -8,18 +6,25 @@ TARGET_MA = 5.0
 TRIM_VIN = 0.4
 
 
-def main():
-    run = packets.corner()
-    vin = float(os.environ.get("SIGNOFF_VIN", TRIM_VIN))
+def trim_code(run):
+    """The code whose peak current at 27 C, 1.80 V and vIN 0.40 V lies nearest the target."""
     trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
 
     def peak(code):
+        spice.progress(f"on-time trim, code {code}")
         figures = packets.run_packets(run["folder"], f"trim_code{code}", trim_header, TRIM_VIN, code, 8)
         return figures["ipk_ma"][0]
 
     code, trimmed, trials = nearest_code(peak, TARGET_MA)
     for tried, value in sorted(trials.items()):
         print(f"trial code {tried}: {value:.4f} mA")
+    return code, trimmed
+
+
+def main():
+    run = packets.corner()
+    vin = spice.at_value("vin")
+    code, trimmed = trim_code(run)
 
     figures = packets.run_packets(run["folder"], "corner", spice.header(run["header"]), vin, code, 8)
     print(f"ton_code = {code}")

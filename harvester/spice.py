@@ -16,6 +16,15 @@ def environment(name):
     return value
 
 
+def at_value(name):
+    """A row's at value, which signoff passes as SIGNOFF_<NAME>; a bench never supplies its own."""
+    text = environment(f"SIGNOFF_{name.upper()}")
+    try:
+        return float(text)
+    except ValueError as error:
+        raise MeasurementError(f"SIGNOFF_{name.upper()} is {text!r}, not a number") from error
+
+
 def header(path, temp=None, vdd=None):
     """The signoff header, with its temperature and supply replaced where asked."""
     with open(path) as handle:
@@ -36,8 +45,64 @@ def fixture(name):
         return handle.read().replace("$ROOT", ROOT)
 
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def seconds(text):
+    """A SPICE time such as 2n or 1.5u, in seconds."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a time")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def step_scale():
+    """The factor on every step cap, which SPICE_STEP_SCALE sets for the convergence runs."""
+    text = os.environ.get("SPICE_STEP_SCALE")
+    if text is None:
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasurementError(f"SPICE_STEP_SCALE is {text!r}, not a number") from error
+    if not 0 < value <= 1:
+        raise MeasurementError(f"SPICE_STEP_SCALE {value:g} is outside 0 to 1")
+    return value
+
+
+def scale_steps(deck_text, scale):
+    """The deck with the step of each tran line multiplied by scale."""
+    def scaled(match):
+        return f"{match.group(1)}{seconds(match.group(2)) * scale * 1e9:.6g}n"
+    if scale == 1.0:
+        return deck_text
+    text, count = re.subn(r"(?im)^(\s*tran\s+)(\S+)", scaled, deck_text)
+    if count == 0:
+        raise MeasurementError("the deck has no tran line to scale")
+    return text
+
+
+def outputs(deck_text):
+    """Files that the deck's control block writes with wrdata."""
+    return re.findall(r"(?im)^\s*wrdata\s+(\S+)", deck_text)
+
+
+def progress(message):
+    sys.stderr.write(message + "\n")
+    sys.stderr.flush()
+
+
 def run(deck_text, folder, name):
-    """Run one deck in ngspice, keeping its log beside it; any error fails."""
+    """Run one deck in ngspice, keeping its log beside it; any error fails.
+
+    Every file that the deck writes is removed first, so a run that dies early leaves no
+    earlier run's vectors behind to be read as its own.
+    """
+    deck_text = scale_steps(deck_text, step_scale())
+    for output in outputs(deck_text):
+        path = os.path.join(folder, output)
+        if os.path.exists(path):
+            os.remove(path)
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck_text)
@@ -47,6 +112,9 @@ def run(deck_text, folder, name):
         handle.write(log)
     if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
         raise MeasurementError(f"ngspice failed on {path}; see {name}.log")
+    for output in outputs(deck_text):
+        if not os.path.exists(os.path.join(folder, output)):
+            raise MeasurementError(f"{path} wrote no {output}")
 
 
 def command(main, name):

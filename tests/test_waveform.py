@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from harvester.waveform import MeasurementError, crossings, integral, mean, read_wrdata, time_beyond
+from harvester.waveform import MeasurementError, crossings, integral, mean, read_wrdata, time_above, time_beyond, window
 
 
 def test_crossings_find_each_direction():
@@ -65,3 +65,44 @@ def test_read_wrdata_refuses_garbled_files(tmp_path, text):
 def test_read_wrdata_missing_file(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+def test_read_wrdata_checks_vector_names_in_order(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time i(vbat) i(lcoil)\n 0 1 2\n 1 3 4\n")
+    columns = read_wrdata(path, ["ibat", "il"], ["i(vbat)", "i(lcoil)"])
+    assert list(columns["il"]) == [2, 4]
+    with pytest.raises(MeasurementError, match="i\\(vbat\\) for i\\(lcoil\\)"):
+        read_wrdata(path, ["il", "ibat"], ["i(lcoil)", "i(vbat)"])
+
+
+def test_read_wrdata_needs_a_name_for_each_vector(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1 3 4\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a", "b"], ["v(a)"])
+
+
+def test_read_wrdata_checks_the_run_length(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-6 3\n 2e-6 5\n")
+    assert len(read_wrdata(path, ["a"], ["v(a)"], stop=2e-6)["a"]) == 3
+    with pytest.raises(MeasurementError, match="before"):
+        read_wrdata(path, ["a"], ["v(a)"], stop=3e-6)
+
+
+def test_time_above_counts_one_sign_only():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, -4.0, 0.0])
+    assert time_above(time, values, 1.0) == pytest.approx(1.0)
+    assert time_above(time, -values, 1.0) == pytest.approx(1.5)
+    assert time_above(time, values, 5.0) == 0
+
+
+def test_window_interpolates_both_ends():
+    time = np.array([0.0, 1.0, 2.0])
+    t, v = window(time, np.array([0.0, 2.0, 4.0]), 0.5, 1.5)
+    assert list(t) == [0.5, 1.0, 1.5]
+    assert list(v) == pytest.approx([1.0, 2.0, 3.0])
+    with pytest.raises(MeasurementError):
+        window(time, time, 1.5, 2.5)

@@ -1,7 +1,7 @@
 """Plot a few packets of a harvest run: vIN, the inductor current and fire.
 
 Usage: python3 tools/plot_harvest.py RUN_FOLDER OUTPUT.png
-RUN_FOLDER holds the harvest.txt that the harvest deck writes (build/signoff/.../harvest/tt).
+RUN_FOLDER holds the harvest.txt that the harvest bench writes (build/signoff/.../harvest/tt).
 """
 import os
 import sys
@@ -12,12 +12,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from harvester.harvest import VECTORS  # noqa: E402
-from harvester.waveform import crossings, read_wrdata  # noqa: E402
+from harvester import harvest  # noqa: E402
+from harvester.waveform import crossings  # noqa: E402
 
 
 def main(folder, output):
-    columns = read_wrdata(os.path.join(folder, "harvest.txt"), VECTORS)
+    columns = harvest.read(os.path.join(folder, "harvest.txt"), None)
     time = columns["time"]
     edges = crossings(time, columns["fire"], 0.9)
     start, stop = edges[5] - 2e-6, edges[8] - 2e-6
