@@ -134,3 +134,29 @@ Larger latch devices too slow
 Bias cascode refused by the models
    Cause: no model bin covers a 30 um long device.
    Fix: two 15 um devices in series.
+
+Harvest bench and measurements
+------------------------------
+
+Step cap of 20 ns too coarse for the efficiency
+   Cause: halving the cap from 20 to 10 ns moved the efficiency by 0.27 points (harvest, tt,
+   codes 6 and 8), above the 0.2 points allowed.
+   Fix: the harvest run caps the step at 10 ns, where halving moves it by 0.01 points at tt
+   and 0.11 points at fast_hot.
+
+Packet measure lost after the second run of the comparator deck
+   Cause: the hysteretic deck read the packet's start and end from vectors made with let,
+   which belong to the plot of the first run, so the droop measure found nothing and voided
+   the run (hysteretic, slow_cold).
+   Fix: those times are kept in control variables before the second run.
+
+Power-up figure refused for its unit
+   Cause: a first packet 2 ns after the release, printed in microseconds, looked to signoff
+   like a figure without its prefix (powerup, tt).
+   Fix: the figure is printed in nanoseconds.
+
+MN above 1.95 V for the whole drain at fast_hot (open)
+   Cause: at fast_hot the battery itself is at 1.95 V, so LX sits above 1.95 V for as long as
+   MP conducts, and each packet gives 137 to 144 ns above the limit against 2 ns (harvest,
+   fast_hot, 10 ns cap). The body-diode interval at MN's turn-off is 0.5 to 0.8 ns at tt.
+   Fix: none yet. The row holds MN's drain-source voltage against 1.95 V as written.

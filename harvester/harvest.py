@@ -21,6 +21,7 @@ VECTORS = [
     ("il", "i(lcoil)"),
     ("fire", "v(xh.fire_l)"),
     ("done", "v(xh.done_l)"),
+    ("start", "v(xh.start)"),
     ("mn_on", "v(xh.mn_on)"),
     ("mp_on", "v(xh.mp_on)"),
     ("lx", "v(lx)"),
@@ -129,13 +130,14 @@ def holdoff_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGE
 
     The holdoff is entered when MP turns off and lasts three on-times with a reset gap between
     each two. Fire's fall ends it early in normal operation, so its full length is built from the
-    packet's own on-time (start to DONE) and reset gap (DONE high) instead of being observed.
+    packet's own on-time (START to DONE) and reset gap (DONE high) instead of being observed.
     """
     time = columns["time"]
     threshold, edges = measurement_window(columns, settle_edges, window_edges)
     start, stop = edges[0], edges[-1]
     packet_edges = crossings(time, columns["mn_on"], threshold)
     packets = packet_edges[(packet_edges >= start) & (packet_edges < stop)]
+    start_rises = crossings(time, columns["start"], threshold)
     done_rises = crossings(time, columns["done"], threshold)
     done_falls = crossings(time, columns["done"], threshold, rising=False)
     turn_offs = crossings(time, columns["mp_on"], threshold, rising=False)
@@ -144,10 +146,12 @@ def holdoff_figures(columns, settle_edges=SETTLE_EDGES, window_edges=WINDOW_EDGE
     margins = []
     ratios = []
     for edge in packets:
-        done_rise = first_after(done_rises, edge, "rise of DONE")
+        # START and mn_on leave the sequencer together, so either may cross first
+        ramp_start = first_after(start_rises, edge - 5e-9, "rise of START")
+        done_rise = first_after(done_rises, ramp_start, "rise of DONE")
         gap = first_after(done_falls, done_rise, "fall of DONE") - done_rise
         entry = first_after(turn_offs, edge, "MP turn-off")
-        end = entry + HOLDOFF_RUNS * (done_rise - edge) + (HOLDOFF_RUNS - 1) * gap
+        end = entry + HOLDOFF_RUNS * (done_rise - ramp_start) + (HOLDOFF_RUNS - 1) * gap
         fall = first_after(fire_falls, edge, "fall of fire")
         margins.append((end - fall) * 1e9)
         ratios.append((end - fall) / (fall - edge))

@@ -5,6 +5,7 @@ from harvester import harvest, ontime_bench, packets, spice, zcd_bench
 
 # a 10 ns cap moves efficiency by less than 0.2 points against 5 ns at tt and fast_hot
 STEP_NS = 10.0
+# 23 rising edges of fire at every corner, the slowest (slow_cold) 16.6 us apart
 STOP = 390e-6
 
 

@@ -70,7 +70,7 @@ def synthetic_run(periods=30, double_at=None, vin_offset=0.0, peaks=None, fire_f
     # 100 uA from the cell through 20 ohm, 20 uA into the battery
     return {
         "time": time, "vin": vin, "cell": vin + 100e-6 * 20, "bat": np.full_like(time, SUPPLY),
-        "ibat": np.full_like(time, 20e-6), "il": il, "fire": fire, "done": done, "mn_on": mn_on,
+        "ibat": np.full_like(time, 20e-6), "il": il, "fire": fire, "done": done, "start": mn_on, "mn_on": mn_on,
         "mp_on": mp_on, "lx": lx, "gnd": np.zeros_like(time),
     }
 
@@ -108,6 +108,15 @@ def test_a_second_packet_is_counted_against_its_fire_edge(double_at):
     assert figures["packets"] == 21
     assert figures["packets_per_fire_edge_max"] == 2
     assert figures["packets_per_fire_edge_min"] == 1
+
+
+@pytest.mark.parametrize("low, high", [(2, 21), (21, 2)])
+def test_ripple_spans_the_lowest_and_highest_vin_in_either_order(low, high):
+    run = synthetic_run()
+    phase = np.mod(run["time"], PERIOD)
+    run["vin"] = run["vin"] - 0.006 * ((run["time"] // PERIOD == low) & (phase > 3e-6))
+    run["vin"] = run["vin"] + 0.004 * ((run["time"] // PERIOD == high) & (phase < 1e-6))
+    assert packet_figures(run)["vin_ripple_mv"] == pytest.approx(30, rel=1e-6)
 
 
 def test_too_few_fire_edges_fail():

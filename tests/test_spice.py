@@ -91,7 +91,8 @@ def test_ontime_bench_refuses_an_unset_vin(tmp_path, monkeypatch):
         ontime_bench.main()
 
 
-@pytest.mark.parametrize("text, value", [("2n", 2e-9), ("10n", 1e-8), ("1.5u", 1.5e-6), ("5e-9", 5e-9), ("0.5ns", 5e-10)])
+@pytest.mark.parametrize("text, value", [("2n", 2e-9), ("10n", 1e-8), ("1.5u", 1.5e-6), ("5e-9", 5e-9),
+                                         ("0.5ns", 5e-10)])
 def test_seconds(text, value):
     assert spice.seconds(text) == pytest.approx(value)
 

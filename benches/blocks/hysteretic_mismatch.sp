@@ -5,7 +5,6 @@
 .include ../../circuits/hysteretic.sp
 .option seed=1
 .param vdd=1.8
-.temp 27
 
 * signoff runs this deck for the mismatch row; by hand, sweep the seed from this folder
 * seq 1 40 | xargs -P 2 -I{} sh -c 'sed "s/^.option seed=.*/.option seed={}/" hysteretic_mismatch.sp | ngspice -b | grep "_mv =" | sed "s/^/seed {} /"'
