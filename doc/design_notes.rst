@@ -106,11 +106,12 @@ is split. The zcd and ontime benches keep a 2 ns cap, at which halving the step 
 MP turn-off (and the peak current) by at most 0.05 mA. The harvest bench caps the step at 10 ns
 and runs 390 us, and its window runs from the third to the twenty-third rising edge of fire (20
 packets). Halving its cap must move the efficiency by at most 0.2 points and leave the packets
-per event unchanged. `make step_check` runs each bench at its step and at half of it (tools/
-step_check.py compares the two), and `make fine_harvest` runs the harvest at a 2 ns cap at
-every corner.
+per event unchanged. ``make step_check`` runs each command bench at its step and at half of it,
+with every deck of the bench scaled by SPICE_STEP_SCALE, and tools/step_check.py compares the
+two. ``make fine_harvest`` runs the harvest at a 2 ns cap (HARVEST_STEP_NS) at every corner,
+with the trims at their own step.
 
-.. list-table:: Harvest bench at its step and at half of it (codes from the bench's own trims)
+.. list-table:: Harvest bench at its step and at half of it (make step_check, the same codes from the trims at both steps)
    :header-rows: 1
 
    * - corner
@@ -162,3 +163,72 @@ misses the rule: with codes 6 and 8 at tt the efficiency was 86.91, 87.18 and 87
 and 5 ns (CPU 0.20, 0.26 and 0.39 s a simulated microsecond). The current at MP turn-off still
 moves by up to 0.1 mA between 10 and 5 ns, so the harvest run's currents are not the detector's
 figure of record, which comes from the zcd bench.
+
+.. list-table:: Harvest bench at a 2 ns cap (make fine_harvest, trims at their own step)
+   :header-rows: 1
+
+   * - corner
+     - codes (on-time, detector)
+     - efficiency (%)
+     - change from the 10 ns run (points)
+     - packets per event
+     - iL at MP turn-off (mA)
+     - CPU (s)
+   * - tt
+     - 7, 8
+     - 87.23
+     - +0.04
+     - 1
+     - 0.10 to 0.15
+     - 373
+   * - slow_cold
+     - 2, 7
+     - 88.27
+     - -0.11
+     - 1
+     - -0.44 to -0.40
+     - 344
+   * - fast_hot
+     - 15, 8
+     - 83.05
+     - +0.13
+     - 1
+     - 0.35 to 0.41
+     - 395
+
+Every row of the harvest bench gave the same verdict at 2 ns as at 10 ns, except that iL at MP
+turn-off at slow_cold moved below -0.4 mA at the fine step. The on-time code at fast_hot is 15,
+the end of its range. MN's drain-source voltage is above 1.95 V for 137 to 144 ns a packet at
+fast_hot at both steps, because the battery there is itself at 1.95 V and LX sits above it while
+MP conducts.
+
+.. list-table:: Packet benches at a 2 ns cap and at 1 ns (make step_check, nominal parts)
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - code
+     - largest change (mA)
+     - CPU at 2 ns and 1 ns (s)
+   * - zcd (iL at MP turn-off, trimmed and mid-scale)
+     - tt
+     - 8
+     - 0.022
+     - 71, 100
+   * - zcd
+     - fast_hot
+     - 15
+     - 0.003
+     - 94, 133
+   * - ontime (peak current at vIN 0.3, 0.4 and 0.5 V)
+     - tt
+     - 7
+     - 0.001
+     - 38, 59 for each vIN
+   * - ontime
+     - fast_hot
+     - 15
+     - 0.001
+     - 50, 70 for each vIN
+
+Both packet benches meet the 0.05 mA rule at their 2 ns cap.
