@@ -1,7 +1,6 @@
 """Peak-current bench: on-time code trimmed at 27 C for the corner's process, then packets at the corner."""
 from harvester import packets, spice
 from harvester.trim import nearest_code
-from harvester.waveform import MeasurementError
 
 TARGET_MA = 5.0
 TRIM_VIN = 0.4
@@ -16,6 +15,7 @@ def trim_code(run):
     trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
 
     def peak(code):
+        spice.progress(f"on-time trim, code {code}")
         figures = packets.run_packets(run["folder"], f"trim_code{code}", trim_header, TRIM_VIN, code, ZCD_CODE)
         return figures["ipk_ma"][0]
 
@@ -25,16 +25,8 @@ def trim_code(run):
     return code, trimmed
 
 
-def corner_vin():
-    text = spice.environment("SIGNOFF_VIN")
-    try:
-        return float(text)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_VIN is not a number: {text!r}") from None
-
-
 def main():
-    vin = corner_vin()
+    vin = spice.at_value("vin")
     run = packets.corner()
     code, trimmed = trim_code(run)
     figures = packets.run_packets(run["folder"], "corner", spice.header(run["header"]), vin, code, ZCD_CODE)

@@ -11,7 +11,7 @@ def trip_and_gate(trip, gate_rise, vdd=1.8):
     # b rises above a when mp turns on, then falls through a at the trip
     b = np.where(time < 50e-9, 0.65, 0.8 - 0.1 * (time - 50e-9) / (trip - 50e-9))
     gate = np.where(time < gate_rise, 0.0, np.minimum((time - gate_rise) * 1e9 * vdd / 0.5, vdd))
-    return {"time": time, "v(xh.xzcd.a)": a, "v(xh.xzcd.b)": b, "gate": gate, "v(vbat)": np.full_like(time, vdd)}
+    return {"time": time, "v(xh.zcd_a)": a, "v(xh.zcd_b)": b, "gate": gate, "v(vbat)": np.full_like(time, vdd)}
 
 
 @pytest.mark.parametrize("trip, rise, expected", [(300e-9, 309.75e-9, 10.0), (300e-9, 304.75e-9, 5.0)])
@@ -23,7 +23,7 @@ def test_decision_delay(trip, rise, expected):
 
 def test_decision_delay_without_a_trip_fails():
     columns = trip_and_gate(300e-9, 310e-9)
-    columns["v(xh.xzcd.b)"] = np.full_like(columns["time"], 0.8)
+    columns["v(xh.zcd_b)"] = np.full_like(columns["time"], 0.8)
     with pytest.raises(MeasurementError):
         decision_delays(columns, [310e-9])
 
