@@ -172,6 +172,36 @@ On-time code mixed into the trim search
    Fix: one single packet at the nominal code gives the on-time code, and every trim trial of
    the sample runs at that code.
 
+Detector front end layout
+-------------------------
+
+Figures in this section come from the extracted front end (signoff extract, capacitance only)
+with the rest of the converter as schematic.
+
+Pair drawn twice over
+   Cause: the island builder gave each two-finger unit four fingers, so xm1 and xm2 came out at
+   W=192 against 96 (lvs of the zcd configuration).
+   Fix: two fingers a unit. LVS then matched 10 devices and 11 ports.
+
+Trim moved five codes by coupling between a and b
+   Cause: the a and b buses ran side by side under the pair and under the loads, and long gate
+   lines ran over the loads, which gave 29 fF from a to b and 82 fF of wiring on b in all. The trimmed
+   code at tt fell from 7 (schematic) to 2 and the untrimmed current at turn-off from 0.03 to
+   -0.73 mA (zcd, tt, no mismatch). Taking the a to b capacitor alone out of the netlist gave
+   code 4 and -0.35 mA.
+   Fix: b's bus is nearest the fingers with the other buses between it and a's, each load gate
+   bar reaches its bus through metal 1 over one of its own gates, and b's buses have 0.8 um more
+   space on each side. The a to b capacitance is now 3 fF and b's wiring 55 fF in all, and the
+   run gives code 4, 0.18 to 0.23 mA and -0.40 mA untrimmed (zcd, tt, no mismatch). The
+   remaining shift of about three codes against the schematic is open.
+
+Shorts found by extraction
+   Cause: the ground line from the sense ring to the load ring crossed the channel at the height
+   of b's load bus, and one metal 1 riser from the a gate bar landed on a source column of the
+   loads (pex and lvs of the zcd configuration).
+   Fix: the sense well is placed so that the ground line clears every bus, and each riser sits
+   over the middle of a gate.
+
 Hysteretic comparator and bias
 ------------------------------
 
