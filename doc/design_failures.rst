@@ -193,7 +193,10 @@ Trim moved five codes by coupling between a and b
    bar reaches its bus through metal 1 over one of its own gates, and b's buses have 0.8 um more
    space on each side. The a to b capacitance is now 3 fF and b's wiring 55 fF in all, and the
    run gives code 4, 0.18 to 0.23 mA and -0.40 mA untrimmed (zcd, tt, no mismatch). The
-   remaining shift of about three codes against the schematic is open.
+   remaining shift of about three codes against the schematic is open. It is b's wiring alone:
+   with every capacitor on b taken out of the extracted netlist the same run gives code 7 and
+   0.05 to 0.07 mA untrimmed, as the schematic does, while taking out those on S and R gives
+   code 5. The schematic's estimate for b is 5 fF against 55 fF drawn.
 
 Shorts found by extraction
    Cause: the ground line from the sense ring to the load ring crossed the channel at the height
