@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings clean
 
 all: rtl layout
 
@@ -63,6 +63,30 @@ fine_harvest: setup rtl extract
 	    --out build/fine/harvest-$$corner > build/fine/harvest-$$corner.log 2>&1; \
 	  cat build/fine/harvest-$$corner.log; \
 	done
+
+# harvest at every corner with the on-time code one step above and below the trimmed code
+ontime_step: setup rtl extract
+	@mkdir -p build/ontime_step
+	@for corner in tt slow_cold fast_hot; do \
+	  for offset in -1 1; do \
+	    echo "harvest at $$corner, on-time code $$offset from the trimmed code"; \
+	    HARVEST_TON_STEP=$$offset signoff sim signoff/harvester.toml harvest --corner $$corner -j 1 \
+	      --out build/ontime_step/$$corner$$offset > build/ontime_step/$$corner$$offset.log 2>&1 & \
+	  done; \
+	done; wait; grep -h -E "^harvest |^row (one_packet|no_missed|holdoff)" build/ontime_step/*.log
+
+# each block's shortest bench at the crossings of the ranges
+CROSSINGS := ss_cold_low,ff_hot_low,ff_rc_high,ss_rc_low
+crossings: setup rtl extract
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml startup ontime_loop hysteretic idle --corner $(CROSSINGS) \
+	  --out build/crossings/blocks > build/crossings/blocks.log 2>&1; grep -E "^row" build/crossings/blocks.log
+	signoff sim signoff/crossings/crossings.toml zcd --corner $(CROSSINGS) --samples 0 \
+	  --out build/crossings/zcd > build/crossings/zcd.log 2>&1; grep -E "^(zcd|row)" build/crossings/zcd.log
+	signoff sim signoff/crossings/crossings.toml ontime --corner $(CROSSINGS) --at vin=0.3,0.5 \
+	  --out build/crossings/ontime > build/crossings/ontime.log 2>&1; grep -E "^row" build/crossings/ontime.log
+	signoff sim signoff/power_stage.toml switches --at vdd=1.6 --out build/crossings/switches \
+	  > build/crossings/switches.log 2>&1; grep -E "^(switches|row)" build/crossings/switches.log
 
 sequencer:
 	sh benches/sequencer/run.sh

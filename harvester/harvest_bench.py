@@ -23,6 +23,14 @@ def step_ns():
     return value
 
 
+def code_offset():
+    """On-time code steps away from the trimmed code, which HARVEST_TON_STEP sets for the one-step runs."""
+    text = os.environ.get("HARVEST_TON_STEP", "0")
+    if text not in ("-1", "0", "1"):
+        raise spice.MeasurementError(f"HARVEST_TON_STEP is {text!r}, not -1, 0 or 1")
+    return int(text)
+
+
 def deck(header_text, netlist, ton_code, zcd_code, step, stop=STOP):
     vectors = harvest.vector_names()
     return "\n".join([
@@ -61,6 +69,7 @@ def main():
     ton_code, ipk = ontime_bench.trim_code(trim_folder(run, "trim_ontime"))
     spice.progress(f"on-time code {ton_code} at {ipk:.3f} mA; detector trim at 27 C and 1.80 V")
     zcd_code, ioff = zcd_bench.trim_code(trim_folder(run, "trim_zcd"), ton_code)
+    ton_code += code_offset()
     spice.progress(f"detector code {zcd_code} at {ioff:.3f} mA; harvest run of {STOP * 1e6:g} us at a {cap:g} ns cap")
     print(f"ton_code = {ton_code}")
     print(f"zcd_code = {zcd_code}")
