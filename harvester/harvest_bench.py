@@ -7,6 +7,8 @@ from harvester import harvest, ontime_bench, packets, spice, zcd_bench
 STEP_NS = 10.0
 # 23 rising edges of fire at every corner, the slowest (slow_cold) 16.6 us apart
 STOP = 390e-6
+# a code one step high gives larger, rarer packets, so its run is longer
+LONGER_STOP = 440e-6
 
 
 def step_ns():
@@ -69,15 +71,17 @@ def main():
     ton_code, ipk = ontime_bench.trim_code(trim_folder(run, "trim_ontime"))
     spice.progress(f"on-time code {ton_code} at {ipk:.3f} mA; detector trim at 27 C and 1.80 V")
     zcd_code, ioff = zcd_bench.trim_code(trim_folder(run, "trim_zcd"), ton_code)
-    ton_code += code_offset()
-    spice.progress(f"detector code {zcd_code} at {ioff:.3f} mA; harvest run of {STOP * 1e6:g} us at a {cap:g} ns cap")
+    offset = code_offset()
+    ton_code += offset
+    stop = LONGER_STOP if offset > 0 else STOP
+    spice.progress(f"detector code {zcd_code} at {ioff:.3f} mA; harvest run of {stop * 1e6:g} us at a {cap:g} ns cap")
     print(f"ton_code = {ton_code}")
     print(f"zcd_code = {zcd_code}")
     print(f"step_ns = {cap:g}")
 
-    spice.run(deck(spice.header(run["header"]), netlist, ton_code, zcd_code, step), run["folder"], "harvest")
+    spice.run(deck(spice.header(run["header"]), netlist, ton_code, zcd_code, step, stop), run["folder"], "harvest")
     spice.progress("harvest figures")
-    columns = harvest.read(os.path.join(run["folder"], "harvest.txt"), STOP)
+    columns = harvest.read(os.path.join(run["folder"], "harvest.txt"), stop)
     harvest.print_figures(harvest.packet_figures(columns))
     harvest.print_figures(harvest.holdoff_figures(columns))
     harvest.print_figures(harvest.transition_figures(columns))
