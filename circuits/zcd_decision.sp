@@ -53,8 +53,8 @@ xm5b c B ns2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.
 xm7 p7 p7 VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xm8 c p7 VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmarm ns2 ARM nt VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, 180 sink units (9 uA)
-xmtail nt nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=180 mult=180 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail, 360 sink units (18 uA)
+xmtail nt nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=360 mult=360 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * while ARM is low both mirror nodes are pulled to VBAT. A pull-down on c would find a path through
 * m5b and m5a.
 xmoff p7 ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -63,14 +63,18 @@ xia1p arm_b ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2
 xia1n arm_b ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * logic level
-* skewed to a low threshold, so c needs less swing before the decision
-xic1p cb c VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xic1n cb c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The threshold is near VBAT/2. A threshold skewed toward the NMOS threshold voltage fell to
+* 0.35 V at fast_hot and cut the decision there to under 7 ns, while slow_cold stayed at 13 ns.
+xic1p cb c VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xic1n cb c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xic2p cbuf cb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xic2n cbuf cb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * blanking after ARM
-xbs dsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* about 30 ns at tt, 50 ns at slow_cold and 16 ns at fast_hot. The seen latch keeps an early
+* decision out, so the blanking only has to cover LX settling. At 150 ns (slow_cold) it outlasted
+* the trip in the shortest drain phase and set ZERO itself.
+xbs dsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=9 l=0.9 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xbsw d arm_b dsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbdis d arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -78,6 +82,18 @@ xid1p d_b d VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 
 xid1n d_b d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xid2p arm_late d_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xid2n arm_late d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* drain timeout
+* If the comparator is never on the not-zero side (a packet with a very small peak), seen would
+* never set and MP would stay on while the inductor current reverses. This timer sets seen about
+* 100 ns after ARM at tt (60 ns at fast_hot, 170 ns at slow_cold), long after the comparator sets
+* it in a normal packet, so ZERO then follows the comparator at once.
+xts tsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtsw timer arm_b tsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtdis timer arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xct timer VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xil1p timer_b timer VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xil1n timer_b timer VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * not-zero seen while armed
 * ZERO can only set once the comparator has been on the not-zero side after ARM, so a first
@@ -88,8 +104,10 @@ xn1n1 seen_s cb n1m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xn1n2 n1m ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn2p1 seen seen_s VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn2p2 seen seen_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2n1 seen seen_s n2m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn2n2 n2m seen_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2p3 seen timer_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2n1 seen seen_s n2m VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn2n2 n2m seen_b n2l VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xn2n3 n2l timer_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xn3p1 seen_b ARM VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn3p2 seen_b seen VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn3n1 seen_b ARM n3m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

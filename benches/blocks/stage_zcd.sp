@@ -12,6 +12,7 @@ power stage and zero-current detector, one packet from idle and one back to back
 .param t1=200n
 .param t2=1200n
 .param code=8
+.param drain_window=400n
 
 * battery, cell and inductor
 vbatsrc vbat_src 0 {vdd}
@@ -54,8 +55,8 @@ vwp pre_w 0 pwl(0 0 {t1} 0 {t1+1n} 1 {t1+ton+20n} 1 {t1+ton+21n} 0
 + {t2} 0 {t2+1n} 1 {t2+ton+20n} 1 {t2+ton+21n} 0)
 vwe e_w 0 pwl(0 0 {t1+10n} 0 {t1+11n} 1 {t1+10n+ton} 1 {t1+11n+ton} 0
 + {t2+10n} 0 {t2+11n} 1 {t2+10n+ton} 1 {t2+11n+ton} 0)
-vwd d_w 0 pwl(0 0 {t1+10n+ton} 0 {t1+11n+ton} 1 {t1+ton+400n} 1 {t1+ton+401n} 0
-+ {t2+10n+ton} 0 {t2+11n+ton} 1 {t2+ton+400n} 1 {t2+ton+401n} 0)
+vwd d_w 0 pwl(0 0 {t1+10n+ton} 0 {t1+11n+ton} 1 {t1+ton+drain_window} 1 {t1+ton+drain_window+1n} 0
++ {t2+10n+ton} 0 {t2+11n+ton} 1 {t2+ton+drain_window} 1 {t2+ton+drain_window+1n} 0)
 
 * the sequencer reacts to zero about 1 ns later: seen latches and ramps at 1 V/ns, and the outputs
 * move while it crosses 0.5 to 1.5 V
@@ -208,5 +209,27 @@ echo ioff_code15_ma = $ioff_15
 echo vtrip_code0_mv = $vtrip_0
 echo vtrip_code15_mv = $vtrip_15
 print lsb lsb_i
+
+* drain timeout
+* A 30 ns energize leaves about 0.25 mA, too little for the comparator to reach the not-zero
+* side, so only the timer can end the drain phase. The stand-in would hold MP on for 2 us.
+alter vtrim3 dc=$half_v*2
+alter vtrim2 dc=0
+alter vtrim1 dc=0
+alter vtrim0 dc=0
+alterparam ton=30n
+alterparam drain_window=2u
+reset
+tran 0.1n 2.5u 0 0.5n
+meas tran tarm_small when v(arm)=$half_v rise=1 td=150n
+meas tran tzero_small when v(zero)=$half_v rise=1 td=150n
+meas tran ipk_small max i(vil) from=150n to=400n
+meas tran ioff_small find i(vil) when v(gp)=$half_v rise=1 td=240n
+meas tran imin_small min i(vil) from=150n to=2.45u
+let timeout_ns = (tzero_small - tarm_small)*1e9
+let ipk_small_ma = ipk_small*1e3
+let ioff_small_ma = ioff_small*1e3
+let imin_small_ma = imin_small*1e3
+print timeout_ns ipk_small_ma ioff_small_ma imin_small_ma
 .endc
 .end
