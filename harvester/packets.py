@@ -27,6 +27,9 @@ JUNCTION_N = 2
 
 GATE = "v(xh.gp)"
 
+# the run stops this long after the last turn-off that is measured
+STOP_DELAY = 20e-9
+
 
 def photocurrent(vin):
     """Photocurrent that leaves 125 uA for the converter with the cell at vin (27 C)."""
@@ -34,10 +37,36 @@ def photocurrent(vin):
     return PHOTOCURRENT + JUNCTION_IS * math.expm1(vin / (JUNCTION_N * thermal))
 
 
+def turn_off_counter(gate, packets):
+    """Bench logic that stops the run STOP_DELAY after MP's gate has risen packets times.
+
+    A chain of flip-flops clocked by the gate shifts a one in, so the last stage rises at the
+    turn-off that ends the last packet measured.
+    """
+    node = gate[2:-1] if gate.startswith("v(") and gate.endswith(")") else gate
+    lines = [
+        f"astop_in [{node}] [stop_gate] stop_in",
+        f".model stop_in adc_bridge(in_low={LOGIC_THRESHOLD} in_high={LOGIC_THRESHOLD} rise_delay=1p fall_delay=1p)",
+        "astop_one stop_q0 stop_one",
+        ".model stop_one d_pullup",
+    ]
+    for index in range(1, packets + 1):
+        model = "stop_last" if index == packets else "stop_stage"
+        lines.append(f"astop{index} stop_q{index - 1} stop_gate null null stop_q{index} stop_n{index} {model}")
+    lines += [
+        ".model stop_stage d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0)",
+        f".model stop_last d_dff(clk_delay={STOP_DELAY:g} set_delay=1p reset_delay=1p ic=0)",
+        f"astop_out [stop_q{packets}] [stop_flag] stop_out",
+        ".model stop_out dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)",
+    ]
+    return "\n".join(lines)
+
+
 def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step=STEP, probes=()):
     """A deck that fires one packet, or a packet and more after each holdoff, with fire held high.
 
-    EN low lets the packet in flight finish. Packets beyond those asked for are not measured.
+    EN low lets the packet in flight finish. The run ends shortly after the last packet asked
+    for, or at the full length if that packet never ends.
     """
     enable_width = SINGLE_ENABLE if packets == 1 else PAIR_ENABLE
     stop = ENABLE + enable_width + TAIL
@@ -56,11 +85,13 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, st
         f"vrst_source rst_ext 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
         "rrst rst_ext rst_n 1k",
         f".ic v(vin)={vin} v(cell)={vin}",
+        turn_off_counter(gate, packets),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {vectors}",
+        f"save {vectors} v(stop_flag)",
+        "stop when v(stop_flag) > 0.5",
         f"tran {step:.4g} {stop:.6g}",
         f"wrdata packets.txt {vectors}",
         ".endc",

@@ -1,4 +1,9 @@
 """Search of a monotonic trim code for the code whose figure lies nearest a target."""
+import csv
+import re
+import sys
+import tomllib
+
 from harvester.waveform import MeasurementError
 
 
@@ -80,3 +85,50 @@ def predicted_code(measure, target, step, start=8, codes=16):
 
     best = min(trials, key=lambda code: abs(trials[code] - target))
     return best, trials[best], trials
+
+
+def window_misses(values_path, row, samples, low, high):
+    """Samples of a signoff values file with a value of row outside low to high, or with none.
+
+    Returns (missed, absent): the sample numbers with a value outside, and those with no value.
+    """
+    found = {}
+    try:
+        with open(values_path, newline="") as handle:
+            for line in csv.DictReader(handle):
+                if line["row"] != row:
+                    continue
+                match = re.search(r"sample (\d+)$", line["where"])
+                if not match:
+                    raise MeasurementError(f"{values_path}: {line['where']!r} names no sample")
+                found.setdefault(int(match[1]), []).append(float(line["value"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise MeasurementError(f"cannot read {values_path}: {error}") from error
+    absent = [number for number in range(1, samples + 1) if number not in found]
+    missed = [number for number, values in sorted(found.items())
+              if any(not low <= value <= high for value in values)]
+    return missed, absent
+
+
+def row_limits(limits_path, row):
+    with open(limits_path, "rb") as handle:
+        rows = [entry for entry in tomllib.load(handle).get("spec", []) if entry.get("name") == row]
+    if len(rows) != 1 or "min" not in rows[0] or "max" not in rows[0]:
+        raise MeasurementError(f"{limits_path} has no single row {row} with min and max")
+    return rows[0]["min"], rows[0]["max"]
+
+
+def main(arguments):
+    values_path, limits_path, row, samples = arguments[0], arguments[1], arguments[2], int(arguments[3])
+    low, high = row_limits(limits_path, row)
+    missed, absent = window_misses(values_path, row, samples, low, high)
+    untrimmable = len(missed) + len(absent)
+    print(f"{row}: {samples} samples, {len(missed)} outside {low:g} to {high:g}, {len(absent)} without a value")
+    print(f"untrimmable_share_pct = {100 * untrimmable / samples:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (MeasurementError, IndexError, ValueError) as error:
+        sys.exit(f"trim: {error}")

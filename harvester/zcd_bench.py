@@ -1,9 +1,10 @@
 """Detector bench: code trimmed at 27 C and 1.80 V for each sample, then frozen at the corner.
 
-Each trial is a real energize into drain from idle followed by a packet after a holdoff, so
-the detector's bias lines start as they do in use.
+Every run is a real energize into drain from idle. The trim trials use the first packet alone,
+and the corner run adds a packet after a full holdoff, so the detector's bias lines also start
+as they do back to back.
 """
-from statistics import fmean
+import re
 
 from harvester import packets, spice
 from harvester.trim import predicted_code
@@ -21,9 +22,10 @@ STEP_MA = -0.16
 # relative change of the peak current for one on-time code
 ONTIME_STEP = 0.048
 
-# The decision delay runs from b falling through a to mp's gate at half VBAT. With mismatch the
-# second stage's own offset moves that crossing, so the figure is only a delay without it.
-DETECTOR_PROBES = ("v(xh.zcd_a)", "v(xh.zcd_b)", "v(vbat)")
+# The decision delay runs from b falling through a, the last time before ZERO rises, to MP's gate
+# at half VBAT. With mismatch the second stage's own offset moves that crossing, so the figure is
+# printed only from runs without mismatch.
+DETECTOR_PROBES = ("v(xh.zcd_a)", "v(xh.zcd_b)", "v(vbat)", "v(xh.zero)")
 # the trip is looked for this long before each turn-off
 DECISION_WINDOW = 60e-9
 
@@ -34,7 +36,11 @@ def ontime_for(ipk_ma, ton_code, target_ma):
 
 
 def decision_delays(columns, turn_offs):
-    """Time from the first stage's trip (b falling through a) to MP's gate at half VBAT, in ns."""
+    """Time from the first stage's trip (b falling through a) to MP's gate at half VBAT, in ns.
+
+    The trip is the last one before ZERO rises, so that the first stage's swing back after MP
+    opens is never taken for it.
+    """
     time = columns["time"]
     difference = columns["v(xh.zcd_b)"] - columns["v(xh.zcd_a)"]
     delays = []
@@ -42,14 +48,39 @@ def decision_delays(columns, turn_offs):
         inside = (time > turn_off - DECISION_WINDOW) & (time < turn_off + 5e-9)
         half = float(sample(time, columns["v(vbat)"], turn_off)) / 2
         gate = crossings(time[inside], columns["gate"][inside], half)
+        zero = crossings(time[inside], columns["v(xh.zero)"][inside], half)
         trips = crossings(time[inside], difference[inside], 0.0, rising=False)
         if len(gate) == 0:
             raise MeasurementError(f"MP's gate does not cross {half:.3f} V near {turn_off:g} s")
-        trips = trips[trips < gate[0]]
+        if len(zero) == 0 or zero[0] > gate[0]:
+            raise MeasurementError(f"ZERO does not rise before MP's gate near {turn_off:g} s")
+        trips = trips[trips < zero[0]]
         if len(trips) == 0:
             raise MeasurementError(f"the first stage does not trip within {DECISION_WINDOW:g} s of {gate[0]:g} s")
         delays.append((gate[0] - trips[-1]) * 1e9)
     return delays
+
+
+def has_mismatch(header_path):
+    """Whether the signoff header draws a mismatch sample."""
+    with open(header_path) as handle:
+        found = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\d+)", handle.read())
+    if len(found) != 1:
+        raise MeasurementError(f"{header_path} does not set MC_MM_SWITCH once")
+    return found[0] != "0"
+
+
+def trim_search(run, trim_header, ton_code, name, known=None):
+    """Predicted trim from single packets at the held on-time code; known holds figures already run."""
+    trials = dict(known or {})
+
+    def current(code):
+        if code not in trials:
+            trials[code] = packets.run_packets(run["folder"], f"{name}{code}", trim_header, VIN, ton_code,
+                                               code)["ioff_ma"][0]
+        return trials[code]
+
+    return predicted_code(current, TARGET_MA, STEP_MA, start=MID_SCALE)
 
 
 def main():
@@ -57,15 +88,13 @@ def main():
     trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
     corner_header = spice.header(run["header"])
 
-    # on-time code for this sample from one packet at the nominal code
+    # on-time code for this sample from one packet at the nominal code, held for every run below
     probe = packets.run_packets(run["folder"], "ontime_probe", trim_header, VIN, NOMINAL_TON_CODE, MID_SCALE)
     ton_code = ontime_for(probe["ipk_ma"][0], NOMINAL_TON_CODE, TARGET_IPK_MA)
 
-    def current(code):
-        figures = packets.run_packets(run["folder"], f"trim_code{code}", trim_header, VIN, ton_code, code, packets=2)
-        return fmean(figures["ioff_ma"])
-
-    code, trimmed, trials = predicted_code(current, TARGET_MA, STEP_MA, start=MID_SCALE)
+    # the probe is the first trial when the on-time code stays at its nominal value
+    known = {MID_SCALE: probe["ioff_ma"][0]} if ton_code == NOMINAL_TON_CODE else {}
+    code, trimmed, trials = trim_search(run, trim_header, ton_code, "trim_code", known)
     for tried, value in sorted(trials.items()):
         print(f"trial code {tried}: {value:.4f} mA")
     print(f"ton_code = {ton_code}")
@@ -81,8 +110,10 @@ def main():
         print(f"ioff_ma = {value:.6g}")
     for value in figures["ipk_ma"]:
         print(f"ipk_ma = {value:.6g}")
-    for value in decision_delays(columns, figures["turn_offs"]):
-        print(f"decision_delay_ns = {value:.4g}")
+    delays = decision_delays(columns, figures["turn_offs"])
+    if not has_mismatch(run["header"]):
+        for value in delays:
+            print(f"decision_delay_ns = {value:.4g}")
 
     # shortest dead time: the lowest peak current that the on-time trim allows
     short_code = ontime_for(figures["ipk_ma"][0], ton_code, SHORT_IPK_MA)
@@ -91,21 +122,14 @@ def main():
     print(f"ipk_short_ma = {short['ipk_ma'][0]:.6g}")
     print(f"ioff_ma = {short['ioff_ma'][0]:.6g}")
 
-    for value in packets.run_packets(run["folder"], "untrimmed", corner_header, VIN, ton_code, MID_SCALE,
-                                     packets=2)["ioff_ma"]:
-        print(f"ioff_untrimmed_ma = {value:.6g}")
+    untrimmed = packets.run_packets(run["folder"], "untrimmed", corner_header, VIN, ton_code, MID_SCALE)
+    print(f"ioff_untrimmed_ma = {untrimmed['ioff_ma'][0]:.6g}")
 
 
 def trim_code(run, ton_code):
     """Detector code trimmed at 27 C and 1.80 V, and the current at MP turn-off there."""
     trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
-
-    def current(code):
-        figures = packets.run_packets(run["folder"], f"zcd_trim_code{code}", trim_header, VIN, ton_code, code,
-                                      packets=2)
-        return fmean(figures["ioff_ma"])
-
-    code, trimmed, _ = predicted_code(current, TARGET_MA, STEP_MA, start=MID_SCALE)
+    code, trimmed, _ = trim_search(run, trim_header, ton_code, "zcd_trim_code")
     return code, trimmed
 
 

@@ -60,3 +60,25 @@ def test_vector_names_are_checked(tmp_path):
 def test_missing_output_fails(tmp_path):
     with pytest.raises(MeasurementError):
         check_names(str(tmp_path / "packets.txt"), ["i(lcoil)"])
+
+
+from harvester.packets import STOP_DELAY, packet_deck, turn_off_counter
+
+
+@pytest.mark.parametrize("count", [1, 2, 3])
+def test_run_stops_after_the_last_turn_off(count):
+    text = turn_off_counter("v(xh.gp)", count)
+    assert "[xh.gp]" in text
+    stages = [line for line in text.splitlines() if line.startswith("astop") and "stop_gate null null" in line]
+    assert len(stages) == count
+    assert stages[-1].endswith("stop_last")
+    assert f"clk_delay={STOP_DELAY:g}" in text
+
+
+def test_deck_stops_on_the_counter():
+    deck = packet_deck("* header", "cells.spice", 0.4, 6, 8, 2, "v(xh.gp)")
+    lines = deck.splitlines()
+    assert "stop when v(stop_flag) > 0.5" in lines
+    assert lines.index("stop when v(stop_flag) > 0.5") < next(i for i, line in enumerate(lines) if line.startswith("tran"))
+    assert any(line.startswith("save ") and "v(stop_flag)" in line for line in lines)
+    assert not any(line.startswith("wrdata") and "stop_flag" in line for line in lines)

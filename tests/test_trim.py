@@ -91,3 +91,41 @@ def test_predicted_code_non_monotonic_figure_fails():
     figures = {8: 1.0, 12: 0.3, 13: 0.6}
     with pytest.raises(MeasurementError):
         predicted_code(figures.__getitem__, 0.2, step=-0.2)
+
+
+from harvester.trim import row_limits, window_misses
+
+
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line},mA,schematic\n" for line in lines))
+    return str(path)
+
+
+def test_window_misses_counts_each_sample_once(tmp_path):
+    path = values_file(tmp_path, ["zero_current,fast_hot sample 1,0.2", "zero_current,fast_hot sample 1,0.9",
+                                  "zero_current,fast_hot sample 2,0.1", "zero_current,fast_hot sample 2,0.7",
+                                  "zero_current_untrimmed,fast_hot sample 3,2.0",
+                                  "zero_current,fast_hot sample 3,-0.41"])
+    assert window_misses(path, "zero_current", 3, -0.4, 0.8) == ([1, 3], [])
+
+
+def test_sample_without_a_value_is_reported(tmp_path):
+    path = values_file(tmp_path, ["zero_current,fast_hot sample 1,0.2"])
+    assert window_misses(path, "zero_current", 3, -0.4, 0.8) == ([], [2, 3])
+
+
+def test_unreadable_values_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        window_misses(str(tmp_path / "missing.csv"), "zero_current", 3, -0.4, 0.8)
+    path = values_file(tmp_path, ["zero_current,fast_hot,0.2"])
+    with pytest.raises(MeasurementError):
+        window_misses(path, "zero_current", 1, -0.4, 0.8)
+
+
+def test_limits_read_from_the_configuration(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "zero_current"\nmin = -0.4\nmax = 0.8\n[[spec]]\nname = "other"\nmax = 1\n')
+    assert row_limits(str(path), "zero_current") == (-0.4, 0.8)
+    with pytest.raises(MeasurementError):
+        row_limits(str(path), "other")
