@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots clean zcd_yield
 
 all: rtl layout
 
@@ -33,6 +33,11 @@ extract: layout
 # whole converter at typical
 harvest: setup rtl extract
 	signoff sim signoff/harvester.toml harvest --corner tt
+
+# share of detectors that the trim cannot bring into the window, 200 samples at fast_hot
+zcd_yield: setup rtl extract
+	signoff sim signoff/harvester.toml zcd --corner fast_hot --samples 200 -j 2 --out build/zcd_yield
+	$(PYTHON) -m harvester.trim build/zcd_yield/spec/values.csv signoff/harvester.limits.toml zero_current 200
 
 sequencer:
 	sh benches/sequencer/run.sh
