@@ -110,9 +110,8 @@ def main():
         print(f"ioff_ma = {value:.6g}")
     for value in figures["ipk_ma"]:
         print(f"ipk_ma = {value:.6g}")
-    delays = decision_delays(columns, figures["turn_offs"])
     if not has_mismatch(run["header"]):
-        for value in delays:
+        for value in decision_delays(columns, figures["turn_offs"]):
             print(f"decision_delay_ns = {value:.4g}")
 
     # shortest dead time: the lowest peak current that the on-time trim allows
