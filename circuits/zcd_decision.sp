@@ -71,7 +71,7 @@ xic2p cbuf cb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 xic2n cbuf cb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * blanking after ARM
-* about 30 ns at tt, 50 ns at slow_cold and 16 ns at fast_hot. The seen latch keeps an early
+* about 28 ns at tt, 49 ns at slow_cold and 15 ns at fast_hot. The seen latch keeps an early
 * decision out, so the blanking only has to cover LX settling. At 150 ns (slow_cold) it outlasted
 * the trip in the shortest drain phase and set ZERO itself.
 xbs dsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=9 l=0.9 ad=2.61 as=2.61 pd=18.58 ps=18.58
@@ -86,7 +86,7 @@ xid2n arm_late d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * drain timeout
 * If the comparator is never on the not-zero side (a packet with a very small peak), seen would
 * never set and MP would stay on while the inductor current reverses. This timer sets seen about
-* 100 ns after ARM at tt (60 ns at fast_hot, 170 ns at slow_cold), long after the comparator sets
+* 110 ns after ARM at tt (75 ns at fast_hot, 150 ns at slow_cold), long after the comparator sets
 * it in a normal packet, so ZERO then follows the comparator at once.
 xts tsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtsw timer arm_b tsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

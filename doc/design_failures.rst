@@ -154,11 +154,61 @@ Slow second stage
    decision now takes 11 ns at tt, 8 to 9 ns at fast_hot and 15 to 16 ns at slow_cold (no
    mismatch), so slow_cold is still outside 10 plus or minus 3 ns.
 
-Late decision in some slow_cold samples (open)
-   Cause: not found yet. In sample 2 of a 5-sample run the second-stage output crossed the
-   logic threshold 17 ns before ZERO rose, and the current at turn-off moved by only 0.01 mA
-   a code (-0.49 mA at code 3, -0.52 mA at code 8), so the trim could not reach the window
-   and the shortest dead-time case gave -0.46 mA (zcd, slow_cold, 5 samples).
+Late decision in the shortest drain phase at slow_cold
+   Cause: the blanking after ARM was charged by a copy of the 50 nA reference and lasted 100 ns
+   at tt and 135 to 155 ns at slow_cold, while ARM to the trip took about 145 ns in the shortest
+   drain phase. Where the blanking ended after the trip, ZERO followed the blanking and not the
+   comparator, so the code hardly moved the current at turn-off. In the shortest dead-time case
+   of sample 3 (4.16 mA peak, code 0) the blanking ended 4.8 ns after the trip and the code
+   moved the current by 0.10 mA a code instead of about 0.16 mA (zcd decks, slow_cold, seed 3).
+   Fix: the blanking source is three times wider, so the blanking lasts 15, 28 and 49 ns at
+   fast_hot, tt and slow_cold. The seen latch keeps an early decision out, so the blanking only
+   has to cover LX settling after MP turns on.
+
+Decision under 7 ns at fast_hot
+   Cause: the first logic inverter was skewed to a threshold near the NMOS threshold voltage,
+   which fell to about 0.35 V at fast_hot, below the level of c at balance, so the decision came
+   6.9 to 7.5 ns after the first-stage trip (zcd, fast_hot, no mismatch).
+   Fix: a threshold near VBAT/2 and an 18 uA armed tail (360 sink units). The decision takes
+   8.1 to 8.6 ns at fast_hot and 10.1 to 10.2 ns at tt. The armed current rose from 12.5 to
+   16.7 uA (stage_zcd, tt).
+
+Decision over 13 ns at slow_cold (open)
+   Cause: the second stage integrates its current difference on c, and c has to rise from its
+   balance level, which is the mirror diode voltage, to the logic threshold. At slow_cold the
+   mirror diode sits at 0.37 V (1.23 V source-gate), so c has to rise about 0.4 V beyond
+   balance against about 0.2 V at fast_hot. The decision takes 12.8 to 13.7 ns (zcd,
+   slow_cold, no mismatch, code 6).
+   Tried, each with one packet at slow_cold and fast_hot: twice the tail current, a second-stage
+   pair of 1, 2 or 4 um and of 0.25, 0.5 or 1 um length, mirrors of 1.5/0.5, 6/1, 6/0.5 and
+   12/1, thresholds from NMOS-skewed to PMOS-skewed, and a threshold set by a replica of the
+   mirror device (trip at balance, 19 to 22 ns). None brought slow_cold below 12.5 ns with
+   fast_hot above 7 ns.
+   Fix: none yet.
+
+Drain phase without an end
+   Cause: ZERO can set only once the comparator has been seen on the not-zero side. A packet
+   with a 30 ns energize (0.26 mA peak) never reached that side, so ZERO never rose and the
+   inductor current reached -45 mA in the 2 us drain window of the sequencer stand-in
+   (stage_zcd, tt).
+   Fix: a timer started by ARM (a third of the blanking current into the same capacitor) also
+   sets the seen latch, 75, 110 and 150 ns after ARM at fast_hot, tt and slow_cold. With the
+   30 ns energize ZERO rises 97 ns after ARM and MP opens at -2.6 mA (stage_zcd,
+   tt). In a normal packet the comparator sets the latch about 4 ns after ARM, so the timer
+   changes nothing there.
+
+Trim step that follows the reference current (open)
+   Cause: every trim unit is a copy of the 50 nA reference, which is 41, 50 and 65 nA at
+   slow_cold, tt and fast_hot, so the step is 0.110, 0.143 and 0.183 mA a code (codes 4 and 12,
+   one packet each, no mismatch), 23% below and 28% above tt. The trimmed rows still hold at
+   every corner.
+   Fix: none yet. A reference that is flat over temperature belongs to the bias block.
+
+Untrimmed spread at fast_hot over its limit (open)
+   Cause: not separated yet. Over 30 samples at mid-scale the current at turn-off has a sigma of
+   0.36 mA at fast_hot (limit 0.35 mA), 0.33 mA at tt and 0.28 mA at slow_cold. The figure
+   includes the spread of the peak current, since each sample runs at its own on-time code.
+   The trim still reaches the window with codes 4 to 12 at fast_hot, none at 0 or 15.
    Fix: none yet.
 
 Detector bench
@@ -171,6 +221,22 @@ On-time code mixed into the trim search
    rejects as not monotonic (zcd, fast_hot, 5 samples).
    Fix: one single packet at the nominal code gives the on-time code, and every trim trial of
    the sample runs at that code.
+
+Decision delay taken from the swing after MP opened
+   Cause: the bench took the last crossing of b through a before MP's gate, and at slow_cold,
+   where half VBAT equals the 0.8 V turn-off threshold, the first stage swung back through a
+   after ZERO had risen. Samples printed 0.03 to 0.09 ns (zcd, slow_cold, 5 samples). Under
+   mismatch a sample can also decide with no crossing before ZERO at all, which stopped 2 of 30
+   samples (zcd, fast_hot, 30 samples).
+   Fix: the trip is the last crossing before ZERO rises, and the delay is measured only in runs
+   without mismatch.
+
+Bench over its CPU budget
+   Cause: every trim trial was a packet pair, and each pair ran 1.8 us of idle after its second
+   packet, so a sample took 62 CPU s at tt.
+   Fix: each run stops 20 ns after its last measured turn-off, the trim trials and the untrimmed
+   case use one packet, and the on-time probe counts as the trial at code 8 when the on-time
+   code stays at 6. A sample takes 28 to 30 CPU s (zcd, 30 samples at each corner).
 
 Hysteretic comparator and bias
 ------------------------------
