@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield clean
 
 all: rtl layout
 
@@ -87,6 +87,10 @@ crossings: setup rtl extract
 	  --out build/crossings/ontime > build/crossings/ontime.log 2>&1; grep -E "^row" build/crossings/ontime.log
 	signoff sim signoff/power_stage.toml switches --at vdd=1.6 --out build/crossings/switches \
 	  > build/crossings/switches.log 2>&1; grep -E "^(switches|row)" build/crossings/switches.log
+# share of detectors that the trim cannot bring into the window, 200 samples at fast_hot
+zcd_yield: setup rtl extract
+	signoff sim signoff/harvester.toml zcd --corner fast_hot --samples 200 -j 2 --out build/zcd_yield
+	$(PYTHON) -m harvester.trim build/zcd_yield/spec/values.csv signoff/harvester.limits.toml zero_current 200
 
 sequencer:
 	sh benches/sequencer/run.sh
