@@ -106,7 +106,7 @@ def run(deck_text, folder, name):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=3600)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
