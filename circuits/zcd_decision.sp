@@ -19,8 +19,10 @@ xigp_n GP_B GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmsk nsk GP_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * early trip
-* 16 units (0.8 uA) drawn through the sense switch
-xme S nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 23 units (1.15 uA) drawn through the sense switch. The drawn front end carries 55 fF of wiring on
+* b, which delays the first stage by about four codes, so seven units more than the schematic
+* needed bring the trimmed code of the extracted block back near mid-scale.
+xme S nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=23 mult=23 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * offset trim
 * binary sinks, each drawn through the sense switch (bit low) or the reference switch (bit high),
@@ -71,10 +73,11 @@ xic2p cbuf cb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 xic2n cbuf cb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * blanking after ARM
-* about 28 ns at tt, 49 ns at slow_cold and 15 ns at fast_hot. The seen latch keeps an early
-* decision out, so the blanking only has to cover LX settling. At 150 ns (slow_cold) it outlasted
-* the trip in the shortest drain phase and set ZERO itself.
-xbs dsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=9 l=0.9 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* about 50 ns at tt, 90 ns at slow_cold and 27 ns at fast_hot. The seen latch keeps an early
+* decision out, so the blanking only has to cover LX settling and the kick of the sinks when mp
+* turns on. At 150 ns (slow_cold) it outlasted the trip in the shortest drain phase and set ZERO
+* itself, and at 15 ns (fast_hot) the kick of a high trim code set ZERO 10 ns into the drain.
+xbs dsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=5 l=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbsw d arm_b dsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbdis d arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
