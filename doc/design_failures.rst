@@ -271,6 +271,32 @@ Shorts found by extraction
    Fix: the sense well is placed so that the ground line clears every bus, and each riser sits
    over the middle of a gate.
 
+Trim range off centre on the extracted front end
+   Cause: the 55 fF of drawn wiring on b delays the first stage, so the extracted front end
+   trimmed to codes 4, 2 and 6 at tt, slow_cold and fast_hot (zcd, no mismatch) against 7 to 8
+   on the schematic, leaving little range below the slow_cold parts.
+   Fix: the early trip grew from 16 to 23 units, which gives codes 7, 6 and 9 (zcd, no
+   mismatch, extracted front end).
+
+Premature ZERO at a high trim code in the shortest drain phase
+   Cause: with 23 early-trip units, fast_hot sample 28 needed code 15, and in its shortest
+   dead-time case (4.42 mA peak) the kick of the sinks when MP turned on reached the first
+   stage just as the 15 ns blanking ended, so MP opened 10 ns into the drain at 4.08 mA
+   (zcd, fast_hot, 30 samples, extracted front end). Every other of the 270 values lay in the
+   window.
+   Fix: the blanking source is narrower, about 27, 50 and 90 ns at fast_hot, tt and
+   slow_cold. The 30-sample runs at fast_hot and slow_cold then gave -0.22 to 0.63 mA for all
+   180 values.
+
+Record of zero_current
+   The row was met at every corner on the third attempt. First attempt (schematic front end,
+   seen latch and sense hold): slow_cold sample 2 at -0.457 mA. Second attempt (blanking
+   shortened, armed tail doubled, schematic front end): every value in the window at all
+   three corners. Third attempt (extracted front end): after the two fixes above, the
+   fast_hot and slow_cold runs gave every value in the window. The untrimmed sigma is 0.44 mA
+   at fast_hot against the 0.35 mA planned, and one fast_hot sample needed code 15, so the
+   trim range has no spare code for every part.
+
 Hysteretic comparator and bias
 ------------------------------
 

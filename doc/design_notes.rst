@@ -258,3 +258,47 @@ simulate keeps the extracted capacitance and merges the identical parallel finge
 instance with m and mult (tools/merge_fingers.py), which halves the CPU time of the harvest run
 against the 170-device netlist and leaves its figures unchanged (86.98% against 86.93% for the
 schematic, harvest, tt).
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at four crossings of the ranges: ss at
+1.6 V and 0 C with typical passives (ss_cold_low), ff at 1.6 V and 70 C with low passives
+(ff_hot_low), ff at 1.95 V and 70 C with high passives (ff_rc_high) and ss at 1.6 V and 0 C with
+low passives (ss_rc_low). The run was made on the extracted power stage and detector front end,
+before the last change of the detector's early trip and blanking.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at the crossings
+   * - startup
+     - settles in 16.1 to 21.7 us; settled current within 1.3 to 19.6% of its design value
+   * - ontime_loop
+     - phase margin 75.7 to 78.3 deg
+   * - hysteretic
+     - one packet an event at every crossing
+   * - idle
+     - no packet; 0.76 to 1.11 uA, above 1.0 uA at ff_hot_low (the specification gives the
+       idle current at typical and 27 C only)
+   * - ontime, vIN 0.3 and 0.5 V
+     - 4.80 to 5.13 mA; ff_rc_high trims to code 1, one code from the end of the range
+   * - zcd, no mismatch
+     - -0.08 to 0.41 mA at turn-off; ff_rc_high trims the detector to code 2 and its shortest
+       dead-time case cannot reach 4.25 mA (4.72 mA at on-time code 0)
+   * - switches at 1.6 V
+     - RMN 1.04 to 1.13 ohm, RMP 4.6 to 5.4 ohm
+
+No block stopped working at a crossing. The idle current at ff_hot_low and the on-time range at
+ff_rc_high are recorded here and not kept as rows, because the specification's limits do not
+cover those conditions.
+
+On-time code one step either way
+--------------------------------
+
+``make ontime_step`` runs the harvest bench at every corner with the on-time code one step above
+and below the trimmed code. Every run gave exactly one packet for each comparator event, with a
+holdoff margin ratio of 0.59 (slow_cold, one step low) to 1.80 (fast_hot, one step high) and
+efficiency 82.7 to 88.3%. The code one step high needs a 440 us run at slow_cold to reach 23
+rising edges of fire.

@@ -106,3 +106,109 @@ where a row fails at a corner or for a share of parts.
      - Harvest row one_packet_per_event at every corner. At typical fire falls 1.22 us after
        the packet starts, 0.12 us before the holdoff ends (harvest, tt), so the margin at the
        other corners is still to be shown.
+
+Second round
+------------
+
+After the whole converter first ran, every circuit and bench was read again and each case below
+was simulated at the corner named, and the measurement code was fed bad and mutated inputs.
+Findings 2.9 to 2.11 came from a further reading of the revised plan. The numbering follows
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - At fast_hot the detector set ZERO before it had seen LX, because the sense side started
+       the drain phase from 0 V and the dead time was too short for it to catch up. MP opened
+       at 3.5 mA, every event gave two packets and the efficiency was 43%.
+     - high
+     - ZERO sets only after the comparator has been seen on the not-zero side while armed. A
+       sense switch driven by MP's gate disconnects the pair from LX while MP is off, a hold
+       device keeps the sense node at VBAT, and an always-on switch matches it on the
+       reference side. A timer also sets the seen flag 75 to 150 ns after ARM, so the drain
+       phase ends even if the comparator is never seen on the not-zero side.
+     - zero_current with 30 samples a corner, each with a case at the shortest dead time (zcd).
+       Harvest at fast_hot gives one packet an event and 82.1%.
+   * - 2.2
+     - The decision delay moved from 16 ns at the trim point to 31.5 ns at slow_cold, and the
+       pair's bias ratio drifted 31% with corner, so a code trimmed at 27 C landed at -0.45 mA.
+     - high
+     - The pair's bias diode is one finger of the pair, the second stage has its own armed
+       tail, and the early trip is a current through a replica of MP driven by MP's gate.
+     - Project row decision_delay (7 to 13 ns, every corner, no mismatch). Met at tt and
+       fast_hot, missed at slow_cold (13.1 to 13.9 ns) and listed as pending. zero_current at
+       every corner with codes trimmed at 27 C and 1.80 V, then frozen.
+   * - 2.3
+     - The harvest run's 20 ns step decided the current at MP turn-off (3.16 mA against
+       0.37 mA at 0.5 ns).
+     - high
+     - The packet benches run at 2 ns, where halving the step moves iL at MP turn-off by at
+       most 0.022 mA. The current at turn-off is judged there and not in the harvest run.
+     - make step_check, recorded in the design notes. The zcd and ontime benches at 2 ns.
+   * - 2.4
+     - m= on kit devices without mult= overstated mismatch by up to three times.
+     - medium
+     - mult=N beside every m=N in every block, then the detector pair and loads resized.
+     - zero_current_untrimmed at 30 samples a corner (sigma 0.28 to 0.36 mA). make zcd_yield.
+   * - 2.5
+     - The on-time trim reached code 15 at fast_hot, because the trim unit lost more to its
+       edge than the fixed capacitor did.
+     - medium
+     - The whole CT array is built from one 47.8 fF unit, 14 fixed and 1, 2, 4 and 8 for the
+       trim, so ss, tt and ff trim to codes 1, 6 and 13.
+     - The ontime bench prints the code at each corner. With mismatch the range still runs
+       out for some parts, which is listed as pending.
+   * - 2.6
+     - With a one on-time holdoff fire fell only 19 to 52 ns before the holdoff ended at
+       slow_cold, and after it at fast_hot with the typical code.
+     - high
+     - The holdoff lasts up to three on-times and ends early when fire falls.
+     - Project row holdoff_margin (at least 0.3 of fire's falling delay, every corner). make
+       ontime_step: one packet an event at every corner with the code one step either way.
+   * - 2.7
+     - Shared power metal in the sense loop and a sense device without its own well would not
+       survive layout.
+     - medium
+     - The detector's LX and VBAT pins are Kelvin taps on one drain and one source column of
+       MP. The sense switch is drawn in its own n-well with an n+ ring to VBAT and a p+ ring
+       to VSS.
+     - LVS of the power_stage and zcd configurations. The harvest and zcd benches on the
+       extracted blocks.
+   * - 2.8
+     - Readers printed figures from swapped columns, cut files, runs without packets, unset
+       at-values and stale files, and the sequencer bench could hang without its counts.
+     - high
+     - Readers check names in order and the run's full length, a window needs a packet,
+       efficiency above 100% fails, at-values are required, output files are removed before
+       each run, and the sequencer bench has watchdogs and prints its counts on every exit.
+     - pytest cases for each bad input, both surviving mutants and unequal worst cases in
+       both orders.
+   * - 2.9
+     - A holdoff timed by a one-shot whose START stayed high would never end, and an off
+       switch from LX could not hold the sense node.
+     - high
+     - The sequencer drops START on each rise of DONE and raises it after DONE falls,
+       counting three rises. A separate hold device holds the sense node.
+     - Sequencer bench cases with fire held high across three on-times and falling in each
+       of them. Nine mutants of the holdoff were caught by hand.
+   * - 2.10
+     - A 2 ns step in the harvest run would have cost about 16 CPU minutes a corner.
+     - high
+     - The harvest run uses a 10 ns cap, where halving it moves the efficiency by at most
+       0.11 points and leaves packets per event unchanged. Overshoot at the handover is
+       judged in its own 0.05 ns deck.
+     - make step_check and make fine_harvest, recorded in the design notes. The handover
+       deck (row mn_overvoltage).
+   * - 2.11
+     - The zcd bench's packet pair would lose its second packet at slow_cold.
+     - high
+     - EN is held through the holdoff and each sample runs at its own on-time code, found
+       once and held.
+     - zero_current at slow_cold, 30 samples.
