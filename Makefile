@@ -9,11 +9,20 @@ all: rtl layout
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-rtl: build/rtl/sequencer_cosim.vvp
+rtl: build/rtl/sequencer.so
 
-build/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
+# The sequencer runs in ngspice through Verilator, whose d_cosim shim calls the model in the
+# simulator's own thread. The Icarus shim hands over between two threads, and in a loaded run
+# it once gave a packet with MN left on from a deck that runs correctly alone. --x-initial-edge gives the reset edge at
+# time zero that Icarus sees as X to 0. vlnggen stops before its link step here, so the shared
+# library is linked below.
+build/rtl/sequencer.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	rm -rf build/rtl/verilator
+	mkdir -p build/rtl/verilator
+	cd build/rtl/verilator && ngspice -b vlnggen -- --x-initial-edge --top-module sequencer_cosim \
+	  $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd build/rtl/verilator/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
+	  Vlng__ALL.a -pthread -latomic -o $(abspath $@)
 
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/*.py))
 

@@ -61,6 +61,20 @@ Command benches missing the other blocks
    the whole converter.
    Fix: both trim benches list every block.
 
+MN left on in one trim trial of a loaded run
+   Cause: in the whole run of the converter's configuration, five of the 30 fast_hot samples of
+   the zcd bench stopped because MP never turned on in one trim trial (codes 10 to 13). MN
+   stayed on for the whole 1.9 us run and the inductor current reached 10.1 mA. The same deck
+   run alone, eight and 24 at a time, and again through signoff sim gave a normal packet every
+   time, with the trim trials of the same samples at 0.0877 mA (fast_hot sample 1, code 13).
+   Identical decks giving different results point at the digital side. Icarus runs in ngspice
+   through a shim that hands over between the simulator's thread and its own with bare
+   condition waits, while Verilator's shim calls the model in the simulator's thread.
+   Fix: the sequencer is co-simulated through Verilator. Its two-state flip-flops start at 0,
+   so a reset held low from time zero gave no edge and the sequencer never armed, and
+   --x-initial-edge restores the edge that Icarus sees as X to 0. The three fast_hot samples
+   rerun with Verilator gave the same figures to the last digit as with Icarus.
+
 On-time one-shot
 ----------------
 
@@ -277,6 +291,17 @@ Trim range off centre on the extracted front end
    on the schematic, leaving little range below the slow_cold parts.
    Fix: the early trip grew from 16 to 23 units, which gives codes 7, 6 and 9 (zcd, no
    mismatch, extracted front end).
+
+Static trip at code 8 above its row at slow_cold
+   Cause: the seven early-trip units added above raise the static trip at code 8 by about
+   2 mV, to 6.01, 7.66 and 5.22 mV at tt, slow_cold and fast_hot (front, extracted front end),
+   so the row trip_code8 of the zcd configuration (0.8 to 7.0 mV) misses at slow_cold. In
+   current through the sense replica the three are the same 1.41 mA, and the dynamic trim
+   still lands near mid-scale, because the extra units only stand in for the delay that b's
+   wiring adds.
+   Fix: not done. The cause is the 55 fF of wiring on b, which needs the pair redrawn with a
+   shorter b bus so that the early trip can return to 16 units. The row stays on the pending
+   list with its figure.
 
 Premature ZERO at a high trim code in the shortest drain phase
    Cause: with 23 early-trip units, fast_hot sample 28 needed code 15, and in its shortest
