@@ -97,8 +97,9 @@ crossings: setup rtl extract
 	signoff sim signoff/power_stage.toml switches --at vdd=1.6 --out build/crossings/switches \
 	  > build/crossings/switches.log 2>&1; grep -E "^(switches|row)" build/crossings/switches.log
 # share of detectors that the trim cannot bring into the window, 200 samples at fast_hot
+ZCD_YIELD_JOBS ?= 2
 zcd_yield: setup rtl extract
-	signoff sim signoff/harvester.toml zcd --corner fast_hot --samples 200 -j 2 --out build/zcd_yield
+	signoff sim signoff/harvester.toml zcd --corner fast_hot --samples 200 -j $(ZCD_YIELD_JOBS) --out build/zcd_yield
 	$(PYTHON) -m harvester.trim build/zcd_yield/spec/values.csv signoff/harvester.limits.toml zero_current 200
 
 sequencer:

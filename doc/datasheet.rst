@@ -4,12 +4,13 @@ Photovoltaic harvesting boost converter
 The converter charges a 1.6 to 1.95 V battery from a single on-chip N-well photovoltaic cell at
 0.3 to 0.5 V. It transfers energy in packets of fixed 5 mA peak inductor current through an
 external 47 uH inductor and regulates the cell near a 0.40 V target by starting one packet each
-time the cell voltage rises above it. At 50 uW the packet rate is about 68 kHz.
+time the cell voltage rises above it. At 50 uW the packet rate is about 63 kHz.
 
-Every figure below comes from schematic simulation in ngspice with the SKY130 models, the
-sequencer co-simulated in Icarus, and estimated wire loads. No block is drawn or extracted yet.
-Each figure names the signoff bench and corner that made it, in the whole ``signoff run`` of the
-configuration signoff/harvester.toml unless it is marked as a block bench or a run by hand.
+Every figure below comes from ngspice with the SKY130 models and the sequencer co-simulated
+through Verilator, in the whole ``signoff run`` of the project's configurations on a clean clone
+(2026-12-22). The power stage and the detector front end are simulated from their extracted
+layout (capacitance only) wherever a bench contains them, and every other block from its
+schematic with estimated wire loads. Each figure names the bench and corner that made it.
 
 Operating conditions
 --------------------
@@ -61,170 +62,143 @@ Pins
      - resets the sequencer, opens MN and MP and closes the damping switch
    * - TON_TRIM[3:0]
      - input
-     - on-time trim, 4.5% of CT a step; the typical process trims to code 7
+     - on-time trim, 5% of CT at code 6 a step; the typical process trims to code 6
    * - ZCD_TRIM[3:0]
      - input
-     - detector offset trim, about 0.23 mA a step at VBAT 1.8 V, mid-scale code 8
+     - detector offset trim, about 0.15 mA of current at MP turn-off a step, mid-scale code 8
 
 Logic levels are VSS and VBAT. Trim codes must be static while packets run. RST_N must be held low
 for 200 us after VBAT reaches 1.6 V, so that the bias, the on-time amplifier and its threshold
 have settled before the first packet (the bias settles in 22 us at slow_cold, startup bench, and
-the threshold node needs about 25 us more).
+the threshold node needs about 25 us more). The powerup bench ramps VBAT over 10 us with the
+cell lit and RST_N held for 200 us, and no packet starts before the release at any corner.
 
-Characteristics at typical
---------------------------
+Characteristics
+---------------
 
-VBAT 1.80 V, 27 C, tt models, cell at 50 uW, on-time code 6 and detector code 8 unless stated.
+VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, cell at 50 uW. The trim codes
+are those that the trim procedure finds at 27 C and 1.80 V for the corner's process: on-time
+codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Specification
-     - Result
-     - Bench
-   * - Net power into the battery
-     - at least 30 uW
-     - 43.4 uW
-     - harvest, tt
-   * - Efficiency, battery power over cell power
-     - at least 65%
-     - 86.9%
-     - harvest, tt
-   * - Cell power over whole packets
-     - 47.5 to 52.5 uW
-     - 49.9 uW
-     - harvest, tt
-   * - Mean VIN
-     - 0.385 to 0.415 V
-     - 0.3994 V
-     - harvest, tt
-   * - VIN ripple, peak to peak
-     - at most 40 mV
-     - 17.5 mV
-     - harvest, tt
-   * - Packets per comparator event
-     - exactly 1
-     - 1 (20 of 20 events)
-     - harvest, tt
-   * - Packet rate
-     -
-     - 68.4 kHz
-     - harvest, tt
-   * - Peak inductor current, vIN 0.3 / 0.4 / 0.5 V, code trimmed at 27 C (7)
-     - 4.25 to 5.75 mA
-     - 4.87 / 5.00 / 5.08 mA
-     - ontime, tt
-   * - Inductor current at MP turn-off, code 8, no mismatch
-     - -0.4 to +0.8 mA
-     - 0.11 and 0.13 mA (packet from idle, packet after a holdoff)
-     - zcd, tt
-   * - Idle VBAT current, no packets
-     - at most 1.0 uA
-     - 0.78 uA
-     - idle, tt
-   * - Phase margin of the on-time amplifier
-     - at least 45 deg
-     - 76.7 deg at 84 kHz unity gain
-     - ontime_loop, tt
-   * - Bias start-up after a 10 us VBAT ramp, within 5%
-     - at most 100 us
-     - 18.9 us
-     - startup, tt
-   * - Inductor emptied after RST_N in energize
-     -
-     - 74 to 77 ns over the three corners
-     - reset
-   * - First packet after RST_N is released with VIN above target
-     -
-     - 2 ns
-     - reset
-
-A 1 ms VBAT ramp was also run by hand with the startup deck at the three corners: the bias settled
-within 5% at 642 to 704 us, before the ramp ended.
-
-Corners
--------
-
-The corners are tt (1.80 V, 27 C), slow_cold (ss, 1.60 V, 0 C, high resistance and capacitance) and
-fast_hot (ff, 1.95 V, 70 C, low resistance and capacitance).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
      - tt
      - slow_cold
      - fast_hot
      - Bench
-   * - On-time code trimmed at 27 C
-     - 7
-     - 2
-     - 15 (range used up)
+   * - Net power into the battery
+     - at least 30 uW
+     - 43.1 uW
+     - 44.1 uW
+     - 40.6 uW
+     - harvest
+   * - Efficiency, battery power over cell power
+     - at least 65%
+     - 86.4%
+     - 88.2%
+     - 81.9%
+     - harvest
+   * - Cell power over whole packets
+     - 47.5 to 52.5 uW
+     - 49.8 uW
+     - 50.0 uW
+     - 49.6 uW
+     - harvest
+   * - Mean VIN
+     - 0.385 to 0.415 V
+     - 0.3986 V
+     - 0.3996 V
+     - 0.3976 V
+     - harvest
+   * - VIN ripple, peak to peak
+     - at most 40 mV
+     - 18.9 mV
+     - 19.2 mV
+     - 18.9 mV
+     - harvest
+   * - Packets per comparator event (20 events)
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - harvest
+   * - Packet rate
+     -
+     - 63.1 kHz
+     - 62.2 kHz
+     - 63.2 kHz
+     - harvest
+   * - Peak inductor current, VIN 0.3 to 0.5 V
+     - 4.25 to 5.75 mA
+     - 4.88 to 5.10 mA
+     - 4.81 to 5.08 mA
+     - 4.92 to 5.13 mA
      - ontime
-   * - Peak current over vIN 0.3 to 0.5 V
-     - 4.87 to 5.08 mA
-     - 4.88 to 5.16 mA
-     - 4.98 to 5.19 mA
-     - ontime
-   * - Phase margin
+   * - Inductor current at MP turn-off, trimmed at 27 C and 1.80 V, 30 mismatch samples
+     - -0.4 to +0.8 mA
+     - 0.12 to 0.33 mA
+     - -0.22 to 0.14 mA
+     - 0.21 to 0.63 mA
+     - zcd
+   * - The same at mid-scale code 8, untrimmed
+     -
+     - -0.43 to 1.36 mA
+     - -0.73 to 0.78 mA
+     - 0.05 to 2.21 mA
+     - zcd
+   * - Idle VBAT current, no packets
+     - at most 1.0 uA
+     - 0.83 uA
+     -
+     -
+     - idle
+   * - Phase margin of the on-time amplifier
+     - at least 45 deg
      - 76.7 deg
-     - 75.2 deg
-     - 78.6 deg
+     - 76.6 deg
+     - 77.4 deg
      - ontime_loop
-   * - Bias settling, 10 us ramp
+   * - Bias start-up after a 10 us VBAT ramp, within 5%
+     - at most 100 us
      - 18.9 us
      - 22.0 us
      - 16.3 us
      - startup
-   * - Hysteretic comparator, one packet's VIN waveform
+   * - Inductor emptied after RST_N in energize
      -
-     - 1 event, hysteresis 8.6 mV, falling delay 1.48 us
+     - 72.6 ns
+     - 73.6 ns
+     - 75.1 ns
+     - reset
+   * - First packet after RST_N is released with VIN above target
      -
-     - hysteretic
-   * - Net battery power at 50 uW, on-time code 6, detector code 8
-     - 43.4 uW
-     - 43.4 uW
-     - 21.5 uW
-     - harvest
-   * - Efficiency
-     - 86.9%
-     - 87.8%
-     - 43.3%
-     - harvest
-   * - Mean VIN, ripple
-     - 0.3994 V, 17.5 mV
-     - 0.3948 V, 29.0 mV
-     - 0.3980 V, 18.0 mV
-     - harvest
-   * - Packets per event
-     - 1
-     - 1
-     - 2
-     - harvest
-   * - Detector code, trimmed at 27 C and 1.80 V (30 samples)
-     - 3 to 14
-     - 3 to 13
-     - 4 to 15 (15 in 16 samples)
-     - zcd
-   * - Current at MP turn-off with that code frozen (both packets of each sample)
-     - 0.07 to 0.34 mA
-     - -1.05 to 0.48 mA
-     - 2.72 to 4.70 mA
-     - zcd
-
-The whole converter at slow_cold and fast_hot runs with the typical trim codes so far, so the
-slow_cold packets peak at 6.1 mA. At fast_hot the detector trips several mA early whatever the
-code, MP opens while current still flows, and every event gives two packets. Those rows stand on
-the pending list with their reasons.
+     - 1.8 ns
+     - 2.0 ns
+     - 1.7 ns
+     - reset
+   * - Time MN spends above 1.95 V and VBAT + 0.1 V at the handovers of one packet
+     -
+     - 0.74 ns
+     - 0.75 ns
+     - 0.93 ns
+     - handover
 
 Known limitations
 -----------------
 
-* The on-time trim runs out at fast_hot (code 15) when it is trimmed at 27 C.
-* The untrimmed offset sigma of the zero-current detector is about 2.8 mV (block bench, tt),
-  twice the planned 1.3 mV, so some parts cannot be trimmed into the window.
-* The comparator falls 0.12 us before the holdoff ends at typical (harvest, tt). The margin at
-  the other corners is not shown yet.
-* MN sees up to 2.53 V drain to source for about 1 ns at each turn-off while LX rises to VBAT
-  plus a diode drop (harvest, tt).
+* The detector's decision delay, from the first stage's trip to MP's gate, is 13.8 to 14.0 ns
+  at slow_cold against the 7 to 13 ns it was designed for (zcd). The current at MP turn-off
+  still meets its window there.
+* The untrimmed offset of the zero-current detector spreads by 0.45 mA sigma at fast_hot
+  (30 samples), above the 0.35 mA planned. Over 200 fast_hot samples every part trimmed into
+  the window, and two of them needed the last trim code (make zcd_yield).
+* With mismatch the on-time trim runs out: 12 of 30 fast_hot samples need code 15 and 3 of 30
+  slow_cold samples code 0 (zcd, on-time code predicted for each sample).
+* The gate drivers and the detector's decision stages are not drawn, so their wiring is
+  estimated.
+* Through the drain phase at a 1.95 V battery LX, and with it MN's drain, holds VBAT plus at
+  most 27 mV, 1.4% above the 0 to 1.95 V range in which the kit's 1.8 V device models are
+  stated valid.

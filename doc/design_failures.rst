@@ -297,8 +297,8 @@ Static trip at code 8 above its row at slow_cold
    2 mV, to 6.01, 7.66 and 5.22 mV at tt, slow_cold and fast_hot (front, extracted front end),
    so the row trip_code8 of the zcd configuration (0.8 to 7.0 mV) misses at slow_cold. In
    current through the sense replica the three are the same 1.41 mA, and the dynamic trim
-   still lands near mid-scale, because the extra units only stand in for the delay that b's
-   wiring adds.
+   still lands near mid-scale (codes 7, 5 and 9, zcd without mismatch), because the extra
+   units only stand in for the delay that b's wiring adds.
    Fix: not done. The cause is the 55 fF of wiring on b, which needs the pair redrawn with a
    shorter b bus so that the early trip can return to 16 units. The row stays on the pending
    list with its figure.
@@ -318,9 +318,10 @@ Record of zero_current
    seen latch and sense hold): slow_cold sample 2 at -0.457 mA. Second attempt (blanking
    shortened, armed tail doubled, schematic front end): every value in the window at all
    three corners. Third attempt (extracted front end): after the two fixes above, the
-   fast_hot and slow_cold runs gave every value in the window. The untrimmed sigma is 0.44 mA
-   at fast_hot against the 0.35 mA planned, and one fast_hot sample needed code 15, so the
-   trim range has no spare code for every part.
+   fast_hot and slow_cold runs gave every value in the window, and the whole run of
+   2026-12-22 gave all 270 values at the three corners in it (-0.22 to 0.63 mA). The untrimmed
+   sigma is 0.45 mA at fast_hot against the 0.35 mA planned, and one fast_hot sample needed
+   code 15, so the trim range has no spare code for every part.
 
 Hysteretic comparator and bias
 ------------------------------

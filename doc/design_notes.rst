@@ -39,8 +39,10 @@ Control
 The study's controller is not given at transistor level. Here a hysteretic comparator starts
 packets and an event-driven SystemVerilog sequencer, co-simulated in ngspice, runs them. The
 sequencer starts exactly one packet each time it is armed, and it is armed while the comparator
-output is low, after a reset, and after a holdoff of one on-time when the comparator is still
-high at the end of a packet. No clock runs while the converter harvests.
+output is low and after a reset. When the comparator is still high at the end of a packet, a
+holdoff of up to three on-times, timed by the one-shot, follows, and it ends early when the
+comparator falls, which is the normal case. No clock runs while the converter harvests. In
+ngspice the sequencer runs through Verilator.
 
 The comparator's trip window sits about 3 mV above VREF, so the mean of vIN, which lies near the
 upper trip point less half the droop of a packet, lands on VREF.
@@ -86,10 +88,13 @@ from VREF. The mismatch row holds the mean and three sigma of 20 samples at each
 Trims
 -----
 
-The on-time has a 4-bit capacitor trim in 4.5% steps, centred on code 6 (the typical process
-trims to code 7), because res_high_po and the MIM capacitor move by up to +31% and -21% together
-across the process corners. The zero-current detector has a 4-bit offset trim with code 8 at
-mid-scale, because 1 mV of offset is 0.27 mA of inductor current at MP's lowest resistance.
+The on-time has a 4-bit capacitor trim built, like the fixed part of CT, from one 47.8 fF unit
+cell, so a step is 5% of CT at code 6 at every process. The trim is needed because res_high_po
+and the MIM capacitor move by up to +31% and -21% together across the process corners, and at
+27 C and 1.80 V it gives codes 6, 1 and 13 for the tt, ss and ff processes. The zero-current detector has a 4-bit
+offset trim with code 8 at mid-scale, because 1 mV of offset is 0.27 mA of inductor current at
+MP's lowest resistance. Its nominal trim lands on codes 7, 5 and 9 for the tt, ss and ff
+processes (zcd, no mismatch).
 
 Bias
 ----
@@ -302,3 +307,30 @@ and below the trimmed code. Every run gave exactly one packet for each comparato
 holdoff margin ratio of 0.59 (slow_cold, one step low) to 1.80 (fast_hot, one step high) and
 efficiency 82.7 to 88.3%. The code one step high needs a 440 us run at slow_cold to reach 23
 rising edges of fire.
+
+Detector yield
+--------------
+
+``make zcd_yield`` runs the zcd bench on 200 mismatch samples at fast_hot, the corner with the
+widest untrimmed spread, and counts the samples that the trim cannot bring into the -0.4 to
++0.8 mA window. It was run on 2026-12-22 with ZCD_YIELD_JOBS=4 on the extracted front end, and
+took about 90 CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - Samples outside the window after trim, or without a value
+     - 0 of 200
+   * - Current at MP turn-off, trimmed (600 values)
+     - 0.14 to 0.67 mA
+   * - Current at MP turn-off at code 8, untrimmed
+     - -0.25 to 2.21 mA, sigma 0.42 mA
+   * - Detector codes
+     - 3 to 15, two samples at code 15
+   * - On-time codes
+     - 6 to 15, 64 samples at code 15
+
+Every part trims into the window, but two samples in 200 sit at the last detector code with no
+code to spare, and the on-time trim runs out for a third of the parts at fast_hot.

@@ -33,7 +33,7 @@ def main(folder, output):
     axes[2].plot(micro, columns["fire"][inside], color="tab:green")
     axes[2].set_ylabel("fire (V)")
     axes[2].set_xlabel("time (us)")
-    figure.suptitle("Three packets at 50 uW, tt (schematic)")
+    figure.suptitle("Three packets at 50 uW, tt")
     figure.tight_layout()
     figure.savefig(output)
 

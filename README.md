@@ -5,7 +5,7 @@ for a wearable skin-patch chip. It moves energy in fixed packets through an exte
 inductor: MN energizes the inductor from the cell until its current reaches 5 mA, MP drains it
 into the battery until the current returns to zero, and a hysteretic comparator starts one packet
 each time the cell voltage rises above a 0.40 V target. The packet rate follows the cell power
-(about 66 kHz at 50 uW) while the loss of each packet stays the same, so efficiency holds across
+(about 63 kHz at 50 uW) while the loss of each packet stays the same, so efficiency holds across
 input power. Every block runs from the battery.
 
 ```
@@ -27,42 +27,111 @@ input power. Every block runs from the battery.
 
 ## Results
 
-Figures at the typical corner (tt, VBAT 1.80 V, 27 C) from the schematic, in the whole
-`signoff run` of signoff/harvester.toml on a clean clone, with the sequencer co-simulated in
-Icarus. The detector figure without mismatch comes from `signoff sim` of the zcd bench with
-`--samples 0`. Nothing is drawn or extracted yet. The limits are the
-specification's. The corners, mismatch, the model and the layout are not finished: what still
-fails is listed in signoff/pending, and the datasheet (doc/datasheet.rst) gives the corner
-figures measured so far.
+Every figure below comes from the whole `signoff run` of the three configurations in signoff/
+on a clean clone, as CI runs it (2026-12-22, verdicts SIGNOFF OPEN for harvester and zcd,
+SIGNOFF PASS for power_stage). The sequencer is co-simulated through Verilator. The netlist
+column tells what was simulated: E means that the drawn blocks in the bench (the power stage
+and the detector front end) come from their extracted layout, capacitance only, and every other
+block from its schematic, and S means schematic alone. The limits are the specification's, except the project's own rows marked P.
+Missed rows stay on the pending list (signoff/pending) with their figures.
 
 ![Three packets at 50 uW](doc/harvest_tt.png)
 
-| figure | limit | result | run |
-|---|---|---|---|
-| net power into the battery at 50 uW | at least 30 uW | 43.4 uW | harvest, tt |
-| efficiency | at least 65% | 86.9% | harvest, tt |
-| cell power | 47.5 to 52.5 uW | 49.9 uW | harvest, tt |
-| mean vIN | 0.385 to 0.415 V | 0.3994 V | harvest, tt |
-| vIN ripple | at most 40 mV | 17.5 mV | harvest, tt |
-| packets per comparator event | exactly 1 | 1 | harvest, tt |
-| peak current, vIN 0.3 to 0.5 V, trimmed at 27 C | 4.25 to 5.75 mA | 4.87 to 5.08 mA | ontime, tt |
-| current at MP turn-off, code 8 | -0.4 to +0.8 mA | 0.11 to 0.13 mA (no mismatch) | zcd, tt |
-| idle VBAT current | at most 1.0 uA | 0.78 uA | idle, tt |
-| phase margin of the on-time amplifier | at least 45 deg | 76.7 deg | ontime_loop, tt |
-| bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | startup, tt |
-| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | sequencer |
+The plot shows three packets of the harvest bench at tt from the run above (netlist E).
+
+| figure | limit | tt | slow_cold | fast_hot | bench | netlist |
+|---|---|---|---|---|---|---|
+| net power into the battery at 50 uW | at least 30 uW | 43.1 uW | 44.1 uW | 40.6 uW | harvest | E |
+| efficiency | at least 65% | 86.4% | 88.2% | 81.9% | harvest | E |
+| cell power | 47.5 to 52.5 uW | 49.8 uW | 50.0 uW | 49.6 uW | harvest | E |
+| mean vIN | 0.385 to 0.415 V | 0.3986 V | 0.3996 V | 0.3976 V | harvest | E |
+| vIN ripple | at most 40 mV | 18.9 mV | 19.2 mV | 18.9 mV | harvest | E |
+| packets per comparator event (20 events) | exactly 1 | 1 | 1 | 1 | harvest | E |
+| holdoff margin over fire's falling delay (P) | at least 0.3 | 1.20 | 0.83 | 1.66 | harvest | E |
+| peak current, vIN 0.3 to 0.5 V, on-time trimmed at 27 C | 4.25 to 5.75 mA | 4.88 to 5.10 mA | 4.81 to 5.08 mA | 4.92 to 5.13 mA | ontime | E |
+| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.12 to 0.33 mA | -0.22 to 0.14 mA | 0.21 to 0.63 mA | zcd | E |
+| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.43 to 1.36 mA, missed | -0.73 to 0.78 mA, missed | 0.05 to 2.21 mA, missed | zcd | E |
+| decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.6 to 10.1 ns | 13.8 to 14.0 ns, missed | 7.5 to 7.8 ns | zcd | E |
+| MN above 1.95 V and VBAT + 0.1 V at the handovers (P) | at most 2 ns | 0.74 ns | 0.75 ns | 0.93 ns | handover | E |
+| idle VBAT current | at most 1.0 uA | 0.83 uA | | | idle | E |
+| packets with vIN held below target (P) | 0 | 0 | 0 | 0 | idle | E |
+| phase margin of the on-time amplifier | at least 45 deg | 76.7 deg | 76.6 deg | 77.4 deg | ontime_loop | S |
+| bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | 22.0 us | 16.3 us | startup | S |
+| settled bias current against its design value (P) | at most 20% | 0.8% | 11.4% | 16.8% | startup | S |
+| upper trip mean and 3 sigma against VREF, 20 samples (P) | -4 to +19 mV | 1.3 to 12.1 mV | 2.1 to 13.3 mV | 0.7 to 10.9 mV | hysteretic_mismatch | S |
+| inductor emptied after RST_N in energize (P) | at most 150 ns | 72.6 ns | 73.6 ns | 75.1 ns | reset | E |
+| packets while RST_N is held in a power-up (P) | 0 | 0 | 0 | 0 | powerup | E |
+| longest MN conduction through power-up (P) | at most 1600 ns | 421 ns | 571 ns | 312 ns | powerup | E |
+| sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | RTL |
+| RMN, power stage alone (P) | at most 1.6 ohm | 1.01 ohm | 1.07 ohm | 0.95 ohm | switches | E |
+| static trip at code 8, detector alone (P) | 0.8 to 7.0 mV | 6.01 mV | 7.66 mV, missed | 5.22 mV | front | E |
+
+The trim procedure of each run sets the on-time code at 27 C and 1.80 V for the corner's
+process (codes 6, 1 and 13 at tt, slow_cold and fast_hot) and the detector code the same way
+(7, 5 and 9 without mismatch). The power stage and the detector front end pass DRC in KLayout
+and Magic, LVS in netgen and extraction, and the planted layout fault (a Kelvin tap moved to
+the wrong column) fails LVS as it must.
+
+These items are open and listed in signoff/pending:
+
+* The decision delay at slow_cold is 13.8 to 14.0 ns against at most 13 ns.
+* The static trip at code 8 is 7.66 mV at slow_cold against at most 7.0 mV, because the early
+  trip was raised to make up for the drawn wiring on b in the detector.
+* With mismatch the on-time trim runs out at both ends (12 of 30 fast_hot samples at code 15,
+  3 of 30 slow_cold samples at code 0).
+
+The untrimmed spread of the detector is 0.45 mA sigma at fast_hot (30 samples), against the
+0.35 mA planned. `make zcd_yield` (200 samples at fast_hot, the same extracted front end) found
+no part that the trim cannot bring into the window, with two parts at the last code.
+* The gate drivers and the detector's decision stages are simulated as schematic with
+  estimated wire loads, because they are not drawn yet.
+* The Python loss model, the sequencer's flow through OpenROAD and the two planted faults that
+  go with them are not built yet.
+
+## CPU time
+
+Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of that bench at
+all three corners, with the samples that its rows ask for, on the same build as the results.
+The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 61.8 CPU minutes
+(3571 s user, 137 s system) and 8 min 41 s on 8 cores.
+
+| bench | what it runs | CPU (s) |
+|---|---|---|
+| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 2544 |
+| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 423 |
+| powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 177 |
+| ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 163 |
+| reset | RST_N in energize and the restart, at each corner | 130 |
+| hysteretic_mismatch | comparator trip points, 20 mismatch samples at each corner | 129 |
+| idle | whole converter with vIN held below target, at each corner | 19 |
+| handover | power stage and driver through one packet at a 0.05 ns step, at each corner | 13 |
+| hysteretic | one packet's vIN waveform through the cell at slow_cold | 7 |
+| startup | bias after a 10 us VBAT ramp, at each corner | 6 |
+| ontime_loop | loop gain of the on-time amplifier, at each corner | 2 |
+| sequencer | self-checking bench and reset test in Icarus | 1 |
+| all benches of the converter's configuration | | 3615 (60.3 min) |
+| signoff run of the power stage configuration | DRC, LVS, extraction, RMN and RMP at each corner, the planted layout fault | 13 |
+| signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 46 |
 
 ## Blocks
 
 | block | file | function |
 |---|---|---|
-| power_stage | circuits/power_stage.sp | MN (800 um) and MP (900 um) with tapered chains and break-before-make sensed at the gates, damping switch from LX to VIN |
-| ontime | circuits/ontime.sp | one-shot whose ramp current is 10 vIN/RT, so the peak current holds across vIN, with a 4-bit capacitor trim |
-| zcd | circuits/zcd.sp | common-gate comparator of LX against VBAT, biased during energize and armed for drain, with a 4-bit offset trim |
+| power_stage | circuits/power_stage.sp, layout/power_stage.py | MN (800 um) and MP (900 um) as finger arrays in guard rings, with Kelvin taps for the detector; drawn |
+| power_driver | circuits/power_driver.sp | tapered gate chains with break-before-make sensed at the gates, damping switch from LX to VIN |
+| ontime | circuits/ontime.sp | one-shot whose ramp current is 10 vIN/RT, so the peak current holds across vIN, with a 4-bit capacitor trim built from one unit cell |
+| zcd | circuits/zcd.sp, layout/zcd.py | detector front end: common-gate pair of LX against VBAT through a sense replica of MP, common-centroid loads; drawn |
+| zcd_decision | circuits/zcd_decision.sp | the detector's second stage, seen latch, blanking, early-trip sinks and 4-bit offset trim |
 | hysteretic | circuits/hysteretic.sp | PMOS-input comparator with a cross-coupled load, firing packets when vIN rises above VREF |
 | bias | circuits/bias.sp | weak-inversion beta multiplier with start-up, 50 nA references |
 | harvester | circuits/harvester.sp | top level, with the sequencer as a d_cosim instance behind kit buffers |
-| sequencer | rtl/sequencer.sv | event-driven packet sequencer, no free-running clock |
+| sequencer | rtl/sequencer.sv | event-driven packet sequencer with a holdoff of up to three on-times, no free-running clock |
+
+![Power stage layout](doc/power_stage_layout.png)
+
+![Detector front end layout](doc/zcd_layout.png)
+
+The two layout plots are drawn from the GDS that `make layout` writes, by tools/plot_layout.py.
 
 ## Top-level pins
 
@@ -75,8 +144,8 @@ figures measured so far.
 | VREF | input | regulation target, 0.40 V |
 | EN | input | enables packets; a packet in flight completes |
 | RST_N | input | resets the sequencer, opens both switches and closes the damping switch |
-| TON_TRIM[3:0] | input | on-time trim, 4.5% a step; the typical process trims to code 7 |
-| ZCD_TRIM[3:0] | input | detector offset trim, code 8 at mid-scale |
+| TON_TRIM[3:0] | input | on-time trim, 5% of CT at code 6 a step; the typical process trims to code 6 |
+| ZCD_TRIM[3:0] | input | detector offset trim, about 0.15 mA at MP turn-off a step, code 8 at mid-scale |
 
 RST_N must be held low for 200 us after VBAT reaches 1.6 V, so that the bias, the on-time
 amplifier and its threshold have settled before the first packet. Trim codes are static while
@@ -85,16 +154,21 @@ packets run.
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45 (with d_cosim and Icarus support), Icarus Verilog and the SKY130 PDK under
-`$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
+ngspice 45 with d_cosim and its vlnggen script, Verilator and a C++ compiler (the sequencer in
+ngspice), Icarus Verilog (the sequencer's own benches), Magic, netgen and KLayout (called by
+signoff), and the SKY130 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list (signoff/pending).
 
 | command | what it does |
 |---|---|
-| `make harvest` | sets up, builds the sequencer and runs the whole converter at typical, printing its figures |
-| `make test` | sets up, builds the sequencer, runs the Python tests and `signoff run` on each configuration in signoff/ |
+| `make harvest` | sets up, builds the sequencer, draws and extracts the drawn blocks and runs the whole converter at typical |
+| `make test` | the same set-up, the Python tests and `signoff run` on each configuration in signoff/ |
+| `make layout`, `make extract` | GDS of the drawn blocks under build/layout, and their extraction with parallel fingers merged |
+| `make step_check`, `make fine_harvest` | each command bench at its step and at half of it, and the harvest at a 2 ns cap at every corner |
+| `make ontime_step`, `make crossings` | the harvest with the on-time code one step off, and each block's shortest bench at the crossings of the ranges |
+| `make zcd_yield` | 200 detector samples at fast_hot and the share that cannot be trimmed into the window |
 | `make sequencer` | the sequencer's self-checking bench and reset test in Icarus |
-| `make tables` | regenerates the device tables in tables/ |
+| `make plots`, `make tables` | the figures in doc/ and the device tables in tables/ |
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
@@ -104,9 +178,11 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level |
 | rtl/ | the sequencer and its co-simulation wrapper |
+| layout/ | gdstk scripts of the drawn blocks |
+| tools/ | finger merging of extracted netlists, the step comparison and the plot scripts |
 | benches/ | ngspice decks run by signoff, the block benches (blocks/) and the sequencer benches |
 | harvester/ | the measurements and trim searches that the benches use |
 | tables/ | gm/ID, current density, gain and inverter delay tables, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
+| tests/ | tests of the measurement code, and the planted faults (faults/) |
 | doc/ | design notes, design review and design failures |
