@@ -32,8 +32,9 @@ on a clean clone, as CI runs it (2026-12-22, verdicts SIGNOFF OPEN for harvester
 SIGNOFF PASS for power_stage). The sequencer is co-simulated through Verilator. The netlist
 column tells what was simulated: E means that the drawn blocks in the bench (the power stage
 and the detector front end) come from their extracted layout, capacitance only, and every other
-block from its schematic, and S means schematic alone. The limits are the specification's, except the project's own rows marked P.
-Missed rows stay on the pending list (signoff/pending) with their figures.
+block from its schematic, and S means schematic alone. The limits are the specification's,
+except the project's own rows marked P. Missed rows stay on the pending list (signoff/pending)
+with their figures.
 
 ![Three packets at 50 uW](doc/harvest_tt.png)
 
@@ -69,8 +70,9 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 The trim procedure of each run sets the on-time code at 27 C and 1.80 V for the corner's
 process (codes 6, 1 and 13 at tt, slow_cold and fast_hot) and the detector code the same way
 (7, 5 and 9 without mismatch). The power stage and the detector front end pass DRC in KLayout
-and Magic, LVS in netgen and extraction, and the planted layout fault (a Kelvin tap moved to
-the wrong column) fails LVS as it must.
+and Magic, LVS in netgen and extraction. The planted layout fault (a Kelvin tap moved to the
+wrong column) fails LVS, and the planted circuit fault (the bias start-up capacitor tied to
+VBAT) fails the settled bias current row, as they must.
 
 These items are open and listed in signoff/pending:
 
@@ -79,14 +81,15 @@ These items are open and listed in signoff/pending:
   trip was raised to make up for the drawn wiring on b in the detector.
 * With mismatch the on-time trim runs out at both ends (12 of 30 fast_hot samples at code 15,
   3 of 30 slow_cold samples at code 0).
-
-The untrimmed spread of the detector is 0.45 mA sigma at fast_hot (30 samples), against the
-0.35 mA planned. `make zcd_yield` (200 samples at fast_hot, the same extracted front end) found
-no part that the trim cannot bring into the window, with two parts at the last code.
 * The gate drivers and the detector's decision stages are simulated as schematic with
   estimated wire loads, because they are not drawn yet.
 * The Python loss model, the sequencer's flow through OpenROAD and the two planted faults that
   go with them are not built yet.
+
+The untrimmed spread of the detector is 0.45 mA sigma at fast_hot (30 samples), against the
+0.35 mA planned. `make zcd_yield`, run apart from CI on 2026-12-22 (200 samples at fast_hot,
+the same extracted front end, about 90 CPU minutes), found no part that the trim cannot bring
+into the window, with two parts at the last code.
 
 ## CPU time
 
