@@ -73,7 +73,8 @@ MN left on in one trim trial of a loaded run
    Fix: the sequencer is co-simulated through Verilator. Its two-state flip-flops start at 0,
    so a reset held low from time zero gave no edge and the sequencer never armed, and
    --x-initial-edge restores the edge that Icarus sees as X to 0. The three fast_hot samples
-   rerun with Verilator gave the same figures to the last digit as with Icarus.
+   rerun with Verilator gave the same figures to the last digit as with Icarus, and so did the
+   efficiency, decision delay and power figures of the whole run at the three corners.
 
 On-time one-shot
 ----------------

@@ -270,8 +270,8 @@ Crossings
 ``make crossings`` runs each block's shortest bench once at four crossings of the ranges: ss at
 1.6 V and 0 C with typical passives (ss_cold_low), ff at 1.6 V and 70 C with low passives
 (ff_hot_low), ff at 1.95 V and 70 C with high passives (ff_rc_high) and ss at 1.6 V and 0 C with
-low passives (ss_rc_low). The run was made on the extracted power stage and detector front end,
-before the last change of the detector's early trip and blanking.
+low passives (ss_rc_low). The run of 2026-12-22 was made on the extracted power stage and
+detector front end as they are now, and took 335 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -290,8 +290,9 @@ before the last change of the detector's early trip and blanking.
    * - ontime, vIN 0.3 and 0.5 V
      - 4.80 to 5.13 mA; ff_rc_high trims to code 1, one code from the end of the range
    * - zcd, no mismatch
-     - -0.08 to 0.41 mA at turn-off; ff_rc_high trims the detector to code 2 and its shortest
-       dead-time case cannot reach 4.25 mA (4.72 mA at on-time code 0)
+     - -0.01 to 0.44 mA at turn-off, decision delay 9.95 to 12.77 ns; ff_rc_high trims the
+       detector to code 4 and its shortest dead-time case cannot reach 4.25 mA (4.72 mA at
+       on-time code 0)
    * - switches at 1.6 V
      - RMN 1.04 to 1.13 ohm, RMP 4.6 to 5.4 ohm
 
@@ -303,10 +304,10 @@ On-time code one step either way
 --------------------------------
 
 ``make ontime_step`` runs the harvest bench at every corner with the on-time code one step above
-and below the trimmed code. Every run gave exactly one packet for each comparator event, with a
-holdoff margin ratio of 0.59 (slow_cold, one step low) to 1.80 (fast_hot, one step high) and
-efficiency 82.7 to 88.3%. The code one step high needs a 440 us run at slow_cold to reach 23
-rising edges of fire.
+and below the trimmed code. In the run of 2026-12-22 on the extracted power stage and detector
+front end (887 CPU seconds) every run gave exactly one packet for each comparator event, with a
+holdoff margin ratio of 0.59 (slow_cold, code 0) to 1.79 (fast_hot, code 14) and efficiency
+81.5 to 88.2%.
 
 Detector yield
 --------------
