@@ -95,8 +95,8 @@ into the window, with two parts at the last code.
 
 Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of that bench at
 all three corners, with the samples that its rows ask for, on the same build as the results.
-The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 64.7 CPU minutes
-(3745 s user, 139 s system) and 9 min 4 s on 8 cores, so 2 cores need at least 33 minutes.
+The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 65.9 CPU minutes
+(3811 s user, 140 s system) and 9 min 14 s on 8 cores, so 2 cores need at least 33 minutes.
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
