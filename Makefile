@@ -12,10 +12,8 @@ setup:
 rtl: build/rtl/sequencer.so
 
 # The sequencer runs in ngspice through Verilator, whose d_cosim shim calls the model in the
-# simulator's own thread. The Icarus shim hands over between two threads, and in a loaded run
-# it once gave a packet with MN left on from a deck that runs correctly alone.
-# --x-initial-edge gives the reset edge at time zero that Icarus sees as X to 0. vlnggen stops
-# before its link step here, so the shared library is linked below.
+# simulator's own thread. --x-initial-edge gives the reset edge at time zero that Icarus sees as
+# X to 0. vlnggen stops before its link step here, so the shared library is linked below.
 build/rtl/sequencer.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	rm -rf build/rtl/verilator
 	mkdir -p build/rtl/verilator

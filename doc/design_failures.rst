@@ -61,20 +61,24 @@ Command benches missing the other blocks
    the whole converter.
    Fix: both trim benches list every block.
 
-MN left on in one trim trial of a loaded run
-   Cause: in the whole run of the converter's configuration, five of the 30 fast_hot samples of
-   the zcd bench stopped because MP never turned on in one trim trial (codes 10 to 13). MN
-   stayed on for the whole 1.9 us run and the inductor current reached 10.1 mA. The same deck
-   run alone, eight and 24 at a time, and again through signoff sim gave a normal packet every
-   time, with the trim trials of the same samples at 0.0877 mA (fast_hot sample 1, code 13).
-   Identical decks giving different results point at the digital side. Icarus runs in ngspice
-   through a shim that hands over between the simulator's thread and its own with bare
-   condition waits, while Verilator's shim calls the model in the simulator's thread.
-   Fix: the sequencer is co-simulated through Verilator. Its two-state flip-flops start at 0,
-   so a reset held low from time zero gave no edge and the sequencer never armed, and
-   --x-initial-edge restores the edge that Icarus sees as X to 0. The three fast_hot samples
-   rerun with Verilator gave the same figures to the last digit as with Icarus, and so did the
-   efficiency, decision delay and power figures of the whole run at the three corners.
+Sequencer command lost in a few co-simulated runs
+   Cause: not found. In one whole run of the converter's configuration, five of the 30
+   fast_hot samples of the zcd bench stopped because MP never turned on in one trim trial
+   (codes 10 to 13). MN stayed on for the whole 1.9 us run and the inductor current reached
+   10.1 mA. The same deck run alone, eight and 24 at a time, and again through signoff sim gave
+   a normal packet every time (0.0877 mA at turn-off, fast_hot sample 1, code 13). The
+   sequencer then ran through Icarus, whose shim hands over between two threads with bare
+   condition waits, so it was moved to Verilator, whose shim calls the model in the
+   simulator's own thread. Its two-state flip-flops start at 0, so a reset held low from time
+   zero gave no edge, and --x-initial-edge restores the edge that Icarus sees as X to 0.
+   Verilator gave the same figures to the last digit (three fast_hot samples of the zcd bench,
+   and efficiency, decision delay and power at the three corners of the whole run). Later one
+   trim trial of a zcd run at a 0.25 ns cap started no packet at all with Verilator (fast_hot,
+   no mismatch, code 10), and the same deck again ran correctly alone, so the thread handover
+   is not the cause.
+   Fix: none yet. Both cases stopped their bench, so no figure was taken from them, but a
+   lost command that only shifts a figure cannot be ruled out. Two whole runs with Verilator
+   met no such case.
 
 On-time one-shot
 ----------------

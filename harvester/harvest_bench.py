@@ -3,8 +3,9 @@ import os
 
 from harvester import harvest, ontime_bench, packets, spice, zcd_bench
 
-# a 10 ns cap moves efficiency by less than 0.2 points against 5 ns at tt and fast_hot
-STEP_NS = 10.0
+# halving a 10 ns cap moved efficiency by 0.22 points at fast_hot, and a 5 ns cap is within
+# 0.07 points of a 2 ns cap at tt and fast_hot
+STEP_NS = 5.0
 # 23 rising edges of fire at every corner, the slowest (slow_cold) 16.6 us apart
 STOP = 390e-6
 # a code one step high gives larger, rarer packets, so its run is longer

@@ -11,7 +11,7 @@ import sys
 # figure, largest change allowed, and whether the values must stay exactly equal
 RULES = {
     "harvest": [("efficiency_pct", 0.2), ("packets_per_fire_edge_min", 0), ("packets_per_fire_edge_max", 0)],
-    "zcd": [("ioff_ma", 0.05), ("ioff_untrimmed_ma", 0.05)],
+    "zcd": [("ioff_ma", 0.05), ("ioff_untrimmed_ma", 0.05), ("decision_delay_ns", 0.3)],
     "ontime": [("ipk_ma", 0.05)],
 }
 REPORTED = {"harvest": ["ton_code", "zcd_code", "step_ns", "pout_uw", "il_at_mp_off_ma", "holdoff_margin_ratio_min"],
