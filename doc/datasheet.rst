@@ -93,13 +93,13 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
      - at least 30 uW
      - 43.1 uW
      - 44.1 uW
-     - 40.6 uW
+     - 40.7 uW
      - harvest
    * - Efficiency, battery power over cell power
      - at least 65%
-     - 86.4%
+     - 86.5%
      - 88.2%
-     - 81.9%
+     - 82.1%
      - harvest
    * - Cell power over whole packets
      - 47.5 to 52.5 uW
@@ -127,8 +127,8 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
      - harvest
    * - Packet rate
      -
-     - 63.1 kHz
-     - 62.2 kHz
+     - 63.0 kHz
+     - 62.1 kHz
      - 63.2 kHz
      - harvest
    * - Peak inductor current, VIN 0.3 to 0.5 V
@@ -139,15 +139,15 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
      - ontime
    * - Inductor current at MP turn-off, trimmed at 27 C and 1.80 V, 30 mismatch samples
      - -0.4 to +0.8 mA
-     - 0.12 to 0.33 mA
-     - -0.22 to 0.14 mA
-     - 0.21 to 0.63 mA
+     - 0.11 to 0.37 mA
+     - -0.14 to 0.11 mA
+     - 0.22 to 0.61 mA
      - zcd
    * - The same at mid-scale code 8, untrimmed
      -
-     - -0.43 to 1.36 mA
-     - -0.73 to 0.78 mA
-     - 0.05 to 2.21 mA
+     - -0.47 to 1.30 mA
+     - -0.77 to 0.74 mA
+     - 0.07 to 2.16 mA
      - zcd
    * - Idle VBAT current, no packets
      - at most 1.0 uA
@@ -189,12 +189,13 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
 Known limitations
 -----------------
 
-* The detector's decision delay, from the first stage's trip to MP's gate, is 13.8 to 14.0 ns
+* The detector's decision delay, from the first stage's trip to MP's gate, is 14.8 to 14.9 ns
   at slow_cold against the 7 to 13 ns it was designed for (zcd). The current at MP turn-off
   still meets its window there.
-* The untrimmed offset of the zero-current detector spreads by 0.45 mA sigma at fast_hot
+* The untrimmed offset of the zero-current detector spreads by 0.44 mA sigma at fast_hot
   (30 samples), above the 0.35 mA planned. Over 200 fast_hot samples every part trimmed into
-  the window, and two of them needed the last trim code (make zcd_yield).
+  the window, and two of them needed the last trim code (make zcd_yield, at the bench's
+  earlier 2 ns step).
 * With mismatch the on-time trim runs out: 12 of 30 fast_hot samples need code 15 and 3 of 30
   slow_cold samples code 0 (zcd, on-time code predicted for each sample).
 * The gate drivers and the detector's decision stages are not drawn, so their wiring is

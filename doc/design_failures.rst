@@ -323,10 +323,10 @@ Record of zero_current
    seen latch and sense hold): slow_cold sample 2 at -0.457 mA. Second attempt (blanking
    shortened, armed tail doubled, schematic front end): every value in the window at all
    three corners. Third attempt (extracted front end): after the two fixes above, the
-   fast_hot and slow_cold runs gave every value in the window, and the whole run of
-   2026-12-22 gave all 270 values at the three corners in it (-0.22 to 0.63 mA). The untrimmed
-   sigma is 0.45 mA at fast_hot against the 0.35 mA planned, and one fast_hot sample needed
-   code 15, so the trim range has no spare code for every part.
+   fast_hot and slow_cold runs gave every value in the window, and the last whole run of
+   2026-12-22, at the final step caps, gave all 270 values at the three corners in it (-0.14
+   to 0.61 mA). The untrimmed sigma is 0.44 mA at fast_hot against the 0.35 mA planned, and
+   one fast_hot sample needed code 15, so the trim range has no spare code for every part.
 
 Hysteretic comparator and bias
 ------------------------------
@@ -368,6 +368,17 @@ Step cap of 20 ns too coarse for the efficiency
    codes 6 and 8), above the 0.2 points allowed.
    Fix: the harvest run caps the step at 10 ns, where halving moves it by 0.01 points at tt
    and 0.11 points at fast_hot.
+
+Step caps too coarse for the final detector
+   Cause: on the extracted front end with the final blanking, make step_check failed. Halving
+   the harvest cap from 10 to 5 ns moved the efficiency at fast_hot by 0.22 points, and
+   halving the zcd cap from 2 to 1 ns moved the current at turn-off by 0.060 mA at tt and
+   0.052 mA at fast_hot. The decision delay, which had no step rule, moved by up to 1.9 ns,
+   so the 13.8 to 14.0 ns at slow_cold read before was itself 1 ns short.
+   Fix: the harvest bench caps the step at 5 ns and the zcd bench at 1 ns, with its runs
+   without mismatch at 0.5 ns, and the decision delay joins the step rule at 0.3 ns. Halving
+   each cap then moved the efficiency by at most 0.05 points, the current by at most
+   0.028 mA and the delay by at most 0.05 ns at the three corners.
 
 Packet measure lost after the second run of the comparator deck
    Cause: the hysteretic deck read the packet's start and end from vectors made with let,

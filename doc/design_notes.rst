@@ -107,136 +107,73 @@ Time step
 ---------
 
 The whole-converter run cannot afford the step that the packet benches use, so the step rule
-is split. The zcd and ontime benches keep a 2 ns cap, at which halving the step must move iL at
-MP turn-off (and the peak current) by at most 0.05 mA. The harvest bench caps the step at 10 ns
-and runs 390 us, and its window runs from the third to the twenty-third rising edge of fire (20
-packets). Halving its cap must move the efficiency by at most 0.2 points and leave the packets
-per event unchanged. ``make step_check`` runs each command bench at its step and at half of it,
-with every deck of the bench scaled by SPICE_STEP_SCALE, and tools/step_check.py compares the
-two. ``make fine_harvest`` runs the harvest at a 2 ns cap (HARVEST_STEP_NS) at every corner,
-with the trims at their own step.
+is split. In the packet benches halving the step must move iL at MP turn-off (and the peak
+current) by at most 0.05 mA, and the decision delay by at most 0.3 ns. The ontime bench caps the
+step at 2 ns. The zcd bench caps it at 1 ns, and its runs without mismatch, the only ones that
+print the decision delay, at 0.5 ns. The harvest bench caps the step at 5 ns and runs 390 us,
+and its window runs from the third to the twenty-third rising edge of fire (20 packets).
+Halving its cap must move the efficiency by at most 0.2 points and leave the packets per event
+unchanged. ``make step_check`` runs each command bench at its step and at half of it, with
+every deck of the bench scaled by SPICE_STEP_SCALE, and tools/step_check.py compares the two.
+``make fine_harvest`` runs the harvest at a 2 ns cap (HARVEST_STEP_NS) at every corner.
 
-.. list-table:: Harvest bench at its step and at half of it (make step_check, the same codes from the trims at both steps)
+The caps were set from the runs of 2026-12-22 below, on the extracted power stage and detector
+front end. ``make step_check`` at the earlier caps (2 ns for zcd, 10 ns for harvest) failed:
+halving moved the current at turn-off by 0.060 mA at tt and 0.052 mA at fast_hot, the decision
+delay by up to 1.9 ns, and the efficiency at fast_hot by 0.22 points.
+
+.. list-table:: Detector bench without mismatch at four caps (signoff sim with SPICE_STEP_SCALE)
    :header-rows: 1
 
    * - corner
      - cap (ns)
-     - codes (on-time, detector)
-     - efficiency (%)
-     - packets per event
      - iL at MP turn-off (mA)
-     - CPU (s)
+     - decision delay (ns)
    * - tt
-     - 10
-     - 7, 8
-     - 87.19
-     - 1
-     - 0.05 to 0.32
-     - 197
-   * - tt
-     - 5
-     - 7, 8
-     - 87.21
-     - 1
-     - 0.08 to 0.21
-     - 245
-   * - fast_hot
-     - 10
-     - 15, 8
-     - 82.92
-     - 1
-     - 0.31 to 0.59
-     - 213
-   * - fast_hot
-     - 5
-     - 15, 8
-     - 83.02
-     - 1
-     - 0.34 to 0.49
-     - 277
+     - 2, 1, 0.5
+     - 0.23 to 0.26, 0.18 to 0.25, 0.18 to 0.24
+     - 9.6 to 10.1, 11.4 to 11.5, 11.4 to 11.5
    * - slow_cold
-     - 10
-     - 2, 7
-     - 88.38
-     - 1
-     - -0.46 to -0.23
-     - 189
+     - 2, 1, 0.5, 0.25
+     - 0.04 to 0.06, 0.01 to 0.03, 0.01 to 0.03, 0.01 to 0.03
+     - 13.8 to 14.0, 14.8, 14.8 to 14.9, 14.8
+   * - fast_hot
+     - 2, 1, 0.5, 0.25
+     - 0.47 to 0.53, 0.43 to 0.51, 0.41 to 0.48, 0.40 to 0.48
+     - 7.5 to 7.8, 8.6 to 9.1, 9.3 to 9.4, 9.3 to 9.4
 
-Halving the 10 ns cap moved the efficiency by 0.01 points at tt and 0.11 points at fast_hot.
-The CPU times are for the whole bench, and the two trims take about 90 s of each. A 20 ns cap
-misses the rule: with codes 6 and 8 at tt the efficiency was 86.91, 87.18 and 87.28% at 20, 10
-and 5 ns (CPU 0.20, 0.26 and 0.39 s a simulated microsecond). The current at MP turn-off still
-moves by up to 0.1 mA between 10 and 5 ns, so the harvest run's currents are not the detector's
-figure of record, which comes from the zcd bench.
+With the zcd bench at 1 ns and its nominal run at 0.5 ns, halving both moved the current at
+turn-off by at most 0.028 mA and the decision delay by at most 0.05 ns at the three corners.
 
-.. list-table:: Harvest bench at a 2 ns cap (make fine_harvest, trims at their own step)
+.. list-table:: Harvest bench efficiency (%) at four caps, trims at the zcd bench's own step
    :header-rows: 1
 
    * - corner
-     - codes (on-time, detector)
-     - efficiency (%)
-     - change from the 10 ns run (points)
-     - packets per event
-     - iL at MP turn-off (mA)
-     - CPU (s)
+     - 10 ns
+     - 5 ns
+     - 2.5 ns
+     - 2 ns (make fine_harvest)
    * - tt
-     - 7, 8
-     - 87.23
-     - +0.04
-     - 1
-     - 0.10 to 0.15
-     - 373
+     - 86.43
+     - 86.46
+     - 86.51
+     - 86.52
    * - slow_cold
-     - 2, 7
-     - 88.27
-     - -0.11
-     - 1
-     - -0.44 to -0.40
-     - 344
+     - 88.19
+     - 88.22
+     - 88.24
+     - 88.24
    * - fast_hot
-     - 15, 8
-     - 83.05
-     - +0.13
-     - 1
-     - 0.35 to 0.41
-     - 395
+     - 81.92
+     - 82.14
+     - 82.18
+     - 82.19
 
-Every row of the harvest bench gave the same verdict at 2 ns as at 10 ns, except that iL at MP
-turn-off at slow_cold moved below -0.4 mA at the fine step. The on-time code at fast_hot is 15,
-the end of its range. MN's drain-source voltage is above 1.95 V for 137 to 144 ns a packet at
-fast_hot at both steps, because the battery there is itself at 1.95 V and LX sits above it while
-MP conducts.
-
-.. list-table:: Packet benches at a 2 ns cap and at 1 ns (make step_check, nominal parts)
-   :header-rows: 1
-
-   * - bench
-     - corner
-     - code
-     - largest change (mA)
-     - CPU at 2 ns and 1 ns (s)
-   * - zcd (iL at MP turn-off, trimmed and mid-scale)
-     - tt
-     - 8
-     - 0.022
-     - 71, 100
-   * - zcd
-     - fast_hot
-     - 15
-     - 0.003
-     - 94, 133
-   * - ontime (peak current at vIN 0.3, 0.4 and 0.5 V)
-     - tt
-     - 7
-     - 0.001
-     - 38, 59 for each vIN
-   * - ontime
-     - fast_hot
-     - 15
-     - 0.001
-     - 50, 70 for each vIN
-
-Both packet benches meet the 0.05 mA rule at their 2 ns cap.
+Every run gave exactly one packet per event. The 10 ns and 2 ns runs trimmed the detector at
+2 ns, and the 5 and 2.5 ns runs at 1 and 0.5 ns, all to the same codes. The range of the current
+at MP turn-off in the harvest run still moves by up to 0.08 mA between 5 and 2.5 ns, so the
+detector's figure of record comes from the zcd bench. The ontime bench moved the peak
+current by at most 0.001 mA between 2 and 1 ns at tt and fast_hot.
 
 Layout
 ------
@@ -271,7 +208,8 @@ Crossings
 1.6 V and 0 C with typical passives (ss_cold_low), ff at 1.6 V and 70 C with low passives
 (ff_hot_low), ff at 1.95 V and 70 C with high passives (ff_rc_high) and ss at 1.6 V and 0 C with
 low passives (ss_rc_low). The run of 2026-12-22 was made on the extracted power stage and
-detector front end as they are now, and took 335 CPU seconds.
+detector front end as they are now, at the zcd bench's earlier 2 ns step cap, and took 335 CPU
+seconds.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +243,8 @@ On-time code one step either way
 
 ``make ontime_step`` runs the harvest bench at every corner with the on-time code one step above
 and below the trimmed code. In the run of 2026-12-22 on the extracted power stage and detector
-front end (887 CPU seconds) every run gave exactly one packet for each comparator event, with a
+front end, at the earlier step caps (10 ns for the harvest, 2 ns for its detector trim, 887 CPU
+seconds), every run gave exactly one packet for each comparator event, with a
 holdoff margin ratio of 0.59 (slow_cold, code 0) to 1.79 (fast_hot, code 14) and efficiency
 81.5 to 88.2%.
 
@@ -314,8 +253,8 @@ Detector yield
 
 ``make zcd_yield`` runs the zcd bench on 200 mismatch samples at fast_hot, the corner with the
 widest untrimmed spread, and counts the samples that the trim cannot bring into the -0.4 to
-+0.8 mA window. It was run on 2026-12-22 with ZCD_YIELD_JOBS=4 on the extracted front end, and
-took about 90 CPU minutes.
++0.8 mA window. It was run on 2026-12-22 with ZCD_YIELD_JOBS=4 on the extracted front end, at
+the bench's earlier 2 ns step cap, and took about 90 CPU minutes.
 
 .. list-table::
    :header-rows: 1

@@ -42,17 +42,17 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 
 | figure | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| net power into the battery at 50 uW | at least 30 uW | 43.1 uW | 44.1 uW | 40.6 uW | harvest | E |
-| efficiency | at least 65% | 86.4% | 88.2% | 81.9% | harvest | E |
+| net power into the battery at 50 uW | at least 30 uW | 43.1 uW | 44.1 uW | 40.7 uW | harvest | E |
+| efficiency | at least 65% | 86.5% | 88.2% | 82.1% | harvest | E |
 | cell power | 47.5 to 52.5 uW | 49.8 uW | 50.0 uW | 49.6 uW | harvest | E |
 | mean vIN | 0.385 to 0.415 V | 0.3986 V | 0.3996 V | 0.3976 V | harvest | E |
 | vIN ripple | at most 40 mV | 18.9 mV | 19.2 mV | 18.9 mV | harvest | E |
 | packets per comparator event (20 events) | exactly 1 | 1 | 1 | 1 | harvest | E |
-| holdoff margin over fire's falling delay (P) | at least 0.3 | 1.20 | 0.83 | 1.66 | harvest | E |
+| holdoff margin over fire's falling delay (P) | at least 0.3 | 1.21 | 0.84 | 1.67 | harvest | E |
 | peak current, vIN 0.3 to 0.5 V, on-time trimmed at 27 C | 4.25 to 5.75 mA | 4.88 to 5.10 mA | 4.81 to 5.08 mA | 4.92 to 5.13 mA | ontime | E |
-| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.12 to 0.33 mA | -0.22 to 0.14 mA | 0.21 to 0.63 mA | zcd | E |
-| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.43 to 1.36 mA, missed | -0.73 to 0.78 mA, missed | 0.05 to 2.21 mA, missed | zcd | E |
-| decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.6 to 10.1 ns | 13.8 to 14.0 ns, missed | 7.5 to 7.8 ns | zcd | E |
+| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.11 to 0.37 mA | -0.14 to 0.11 mA | 0.22 to 0.61 mA | zcd | E |
+| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.47 to 1.30 mA, missed | -0.77 to 0.74 mA, missed | 0.07 to 2.16 mA, missed | zcd | E |
+| decision delay, trip to MP's gate (P) | 7 to 13 ns | 11.4 to 11.5 ns | 14.8 to 14.9 ns, missed | 9.3 to 9.4 ns | zcd | E |
 | MN above 1.95 V and VBAT + 0.1 V at the handovers (P) | at most 2 ns | 0.74 ns | 0.75 ns | 0.93 ns | handover | E |
 | idle VBAT current | at most 1.0 uA | 0.83 uA | | | idle | E |
 | packets with vIN held below target (P) | 0 | 0 | 0 | 0 | idle | E |
@@ -76,7 +76,7 @@ VBAT) fails the settled bias current row, as they must.
 
 These items are open and listed in signoff/pending:
 
-* The decision delay at slow_cold is 13.8 to 14.0 ns against at most 13 ns.
+* The decision delay at slow_cold is 14.8 to 14.9 ns against at most 13 ns.
 * The static trip at code 8 is 7.66 mV at slow_cold against at most 7.0 mV, because the early
   trip was raised to make up for the drawn wiring on b in the detector.
 * With mismatch the on-time trim runs out at both ends (12 of 30 fast_hot samples at code 15,
@@ -86,22 +86,26 @@ These items are open and listed in signoff/pending:
 * The Python loss model, the sequencer's flow through OpenROAD and the two planted faults that
   go with them are not built yet.
 
-The untrimmed spread of the detector is 0.45 mA sigma at fast_hot (30 samples), against the
+The untrimmed spread of the detector is 0.44 mA sigma at fast_hot (30 samples), against the
 0.35 mA planned. `make zcd_yield`, run apart from CI on 2026-12-22 (200 samples at fast_hot,
-the same extracted front end, about 90 CPU minutes), found no part that the trim cannot bring
-into the window, with two parts at the last code.
+the same extracted front end, about 90 CPU minutes) at the zcd bench's earlier 2 ns step cap,
+found no part that the trim cannot bring into the window, with two parts at the last code.
 
 ## CPU time
 
 Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of that bench at
-all three corners, with the samples that its rows ask for, on the same build as the results.
-The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 65.9 CPU minutes
-(3811 s user, 140 s system) and 9 min 14 s on 8 cores, so 2 cores need at least 33 minutes.
+all three corners, with the samples that its rows ask for. The zcd and harvest benches were
+timed at their present step caps, and the others, which the step change does not touch, on the
+build before it.
+
+The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 102.1 CPU minutes
+(5959 s user, 164 s system) and 18 min 30 s on 8 cores that it shared with the bench timings
+below, so 2 cores need at least 52 minutes.
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
-| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 2544 |
-| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 423 |
+| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 4325 |
+| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 652 |
 | powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 177 |
 | ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 163 |
 | reset | RST_N in energize and the restart, at each corner | 130 |
@@ -112,7 +116,7 @@ The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 65.9 CPU m
 | startup | bias after a 10 us VBAT ramp, at each corner | 6 |
 | ontime_loop | loop gain of the on-time amplifier, at each corner | 2 |
 | sequencer | self-checking bench and reset test in Icarus | 1 |
-| all benches of the converter's configuration | | 3615 (60.3 min) |
+| all benches of the converter's configuration | | 5625 (93.8 min) |
 | signoff run of the power stage configuration | DRC, LVS, extraction, RMN and RMP at each corner, the planted layout fault | 13 |
 | signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 46 |
 
