@@ -102,9 +102,9 @@ all three corners, with the samples that its rows ask for. The zcd and harvest b
 timed at their present step caps, and the others, which the step change does not touch, on the
 build before it.
 
-The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 102.1 CPU minutes
-(5959 s user, 164 s system) and 18 min 30 s on 8 cores that it shared with the bench timings
-below, so 2 cores need at least 52 minutes.
+The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 86.1 CPU minutes
+(5018 s user, 149 s system) and 11 min 56 s on 8 cores, so 2 cores need at least 43 minutes.
+The bench timings below ran beside another CI run and add up to more.
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
