@@ -61,7 +61,7 @@ Command benches missing the other blocks
    the whole converter.
    Fix: both trim benches list every block.
 
-Sequencer command lost in a few co-simulated runs
+Sequencer command lost in a few co-simulated runs (open)
    Cause: not found. In one whole run of the converter's configuration, five of the 30
    fast_hot samples of the zcd bench stopped because MP never turned on in one trim trial
    (codes 10 to 13). MN stayed on for the whole 1.9 us run and the inductor current reached
@@ -76,9 +76,15 @@ Sequencer command lost in a few co-simulated runs
    trim trial of a zcd run at a 0.25 ns cap started no packet at all with Verilator (fast_hot,
    no mismatch, code 10), and the same deck again ran correctly alone, so the thread handover
    is not the cause.
-   Fix: none yet. Both cases stopped their bench, so no figure was taken from them, but a
-   lost command that only shifts a figure cannot be ruled out. Two whole runs with Verilator
-   met no such case.
+   A third case came in the on-time probe of a zcd run at fast_hot with six runs sharing the
+   machine (Verilator, 1 ns cap): MN never turned on, MP's gate went low later, and the saved
+   deck run alone gave a normal 3.78 mA packet. In both Verilator cases the sequencer behaved as
+   if it had missed the reset edge at time zero, which the packet decks give only through the
+   initial value of RST_N. Driving RST_N high and then low after the start would give that edge
+   inside the run, and is the next thing to try.
+   Fix: none yet. Every case stopped its bench, so no figure was taken from them, but a lost
+   command that only shifts a figure cannot be ruled out. Three whole runs with Verilator met
+   no such case.
 
 On-time one-shot
 ----------------
@@ -228,6 +234,19 @@ Untrimmed spread at fast_hot over its limit (open)
    0.36 mA at fast_hot (limit 0.35 mA), 0.33 mA at tt and 0.28 mA at slow_cold. The figure
    includes the spread of the peak current, since each sample runs at its own on-time code.
    The trim still reaches the window with codes 4 to 12 at fast_hot, none at 0 or 15.
+   Fix: none yet.
+
+Decision delay at slow_cold after the step change (open)
+   Cause: at the converged step the delay is 11.4 to 11.5, 14.8 to 14.9 and 9.3 to 9.4 ns at
+   tt, slow_cold and fast_hot (zcd, no mismatch, 0.5 ns). Of the 14.4 ns at slow_cold, 12.5 ns
+   run from the first stage's trip to ZERO and 1.9 ns from ZERO to MP's gate, and the trip to
+   ZERO follows the slope of b against a, not the second stage's bandwidth.
+   Attempts, each run without mismatch at the three corners and then put back: the second
+   stage's tail from 18 to 27 uA gave 11.2, 14.4 and 9.0 ns (fast_hot not printed, tt and
+   slow_cold shown); the first inverter's PMOS from 1.26 to 0.84 um gave 11.0, 14.4 and
+   8.7 ns; the same PMOS at 0.42 um gave 10.4, 14.0 and 7.7 ns. The spread from slow_cold to
+   fast_hot stays near 6.3 ns against the 6 ns window, so a threshold shift alone cannot meet
+   the row, and the logic from the seen latch to ZERO has to get faster at every corner.
    Fix: none yet.
 
 Detector bench

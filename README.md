@@ -91,7 +91,7 @@ The untrimmed spread of the detector is 0.44 mA sigma at fast_hot (30 samples), 
 the same extracted front end, about 90 CPU minutes) at the zcd bench's earlier 2 ns step cap,
 found no part that the trim cannot bring into the window, with two parts at the last code.
 
-In two runs the co-simulated sequencer lost one command, once with Icarus and once with
+In three runs the co-simulated sequencer lost one command, once with Icarus and twice with
 Verilator, and the bench stopped. The same decks ran correctly when repeated, and the cause is
 not found (doc/design_failures.rst, Benches).
 
