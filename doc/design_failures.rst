@@ -83,7 +83,7 @@ Sequencer command lost in a few co-simulated runs (open)
    initial value of RST_N. Driving RST_N high and then low after the start would give that edge
    inside the run, and is the next thing to try.
    Fix: none yet. Every case stopped its bench, so no figure was taken from them, but a lost
-   command that only shifts a figure cannot be ruled out. Three whole runs with Verilator met
+   command that only shifts a figure cannot be ruled out. Four whole runs with Verilator met
    no such case.
 
 On-time one-shot
@@ -242,8 +242,8 @@ Decision delay at slow_cold after the step change (open)
    run from the first stage's trip to ZERO and 1.9 ns from ZERO to MP's gate, and the trip to
    ZERO follows the slope of b against a, not the second stage's bandwidth.
    Attempts, each run without mismatch at the three corners and then put back: the second
-   stage's tail from 18 to 27 uA gave 11.2, 14.4 and 9.0 ns (fast_hot not printed, tt and
-   slow_cold shown); the first inverter's PMOS from 1.26 to 0.84 um gave 11.0, 14.4 and
+   stage's tail from 18 to 27 uA gave 11.2 and 14.4 ns at tt and slow_cold (its fast_hot run
+   met the co-simulation fault under Benches); the first inverter's PMOS from 1.26 to 0.84 um gave 11.0, 14.4 and
    8.7 ns; the same PMOS at 0.42 um gave 10.4, 14.0 and 7.7 ns. The spread from slow_cold to
    fast_hot stays near 6.3 ns against the 6 ns window, so a threshold shift alone cannot meet
    the row, and the logic from the seen latch to ZERO has to get faster at every corner.
