@@ -238,15 +238,15 @@ Untrimmed spread at fast_hot over its limit (open)
 
 Decision delay at slow_cold after the step change (open)
    Cause: at the converged step the delay is 11.4 to 11.5, 14.8 to 14.9 and 9.3 to 9.4 ns at
-   tt, slow_cold and fast_hot (zcd, no mismatch, 0.5 ns). Of the 14.4 ns at slow_cold, 12.5 ns
-   run from the first stage's trip to ZERO and 1.9 ns from ZERO to MP's gate, and the trip to
-   ZERO follows the slope of b against a, not the second stage's bandwidth.
-   Attempts, each run without mismatch at the three corners and then put back: the second
-   stage's tail from 18 to 27 uA gave 11.2 and 14.4 ns at tt and slow_cold (its fast_hot run
-   met the co-simulation fault under Benches); the first inverter's PMOS from 1.26 to 0.84 um gave 11.0, 14.4 and
-   8.7 ns; the same PMOS at 0.42 um gave 10.4, 14.0 and 7.7 ns. The spread from slow_cold to
-   fast_hot stays near 6.3 ns against the 6 ns window, so a threshold shift alone cannot meet
-   the row, and the logic from the seen latch to ZERO has to get faster at every corner.
+   tt, slow_cold and fast_hot (zcd, no mismatch, 0.5 ns). Most of it lies inside the decision
+   cell: with a 27 uA tail, 12.5 of the 14.4 ns at slow_cold ran from the first stage's trip to
+   ZERO and 1.9 ns from ZERO to MP's gate.
+   Attempts, each run without mismatch and then put back: the second stage's tail from 18 to
+   27 uA gave 11.2 and 14.4 ns at tt and slow_cold (its fast_hot run met the co-simulation
+   fault under Benches). The first inverter's PMOS from 1.26 to 0.84 um gave 11.0, 14.4 and
+   8.7 ns at tt, slow_cold and fast_hot, and at 0.42 um 10.4, 14.0 and 7.7 ns. The spread from
+   slow_cold to fast_hot stays near 6.3 ns against the 6 ns window, so a threshold shift alone
+   cannot meet the row, and the path from the trip to ZERO has to get faster at every corner.
    Fix: none yet.
 
 Detector bench
