@@ -21,10 +21,11 @@ SHORT_IPK_MA = 4.25
 STEP_MA = -0.16
 
 # At the 2 ns cap of the other packet benches, halving the step moved the current at turn-off
-# by up to 0.06 mA and the decision delay by up to 1.8 ns. At 1 ns the current moves by at most
+# by up to 0.06 mA and the decision delay by up to 1.9 ns. At 1 ns the current moves by at most
 # 0.03 mA, and the delay, measured in the runs without mismatch alone, needs 0.5 ns.
 STEP = 1e-9
 DECISION_STEP = 0.5e-9
+
 # relative change of the peak current for one on-time code
 ONTIME_STEP = 0.048
 
@@ -34,6 +35,11 @@ ONTIME_STEP = 0.048
 DETECTOR_PROBES = ("v(xh.zcd_a)", "v(xh.zcd_b)", "v(vbat)", "v(xh.zero)")
 # the trip is looked for this long before each turn-off
 DECISION_WINDOW = 60e-9
+
+
+def detector_packets(folder, name, header_text, ton_code, zcd_code, step=STEP, **options):
+    """Packets at vIN 0.4 V at this bench's step cap."""
+    return packets.run_packets(folder, name, header_text, VIN, ton_code, zcd_code, step=step, **options)
 
 
 def ontime_for(ipk_ma, ton_code, target_ma):
@@ -82,8 +88,8 @@ def trim_search(run, trim_header, ton_code, name, known=None):
 
     def current(code):
         if code not in trials:
-            trials[code] = packets.run_packets(run["folder"], f"{name}{code}", trim_header, VIN, ton_code,
-                                               code, step=STEP)["ioff_ma"][0]
+            trials[code] = detector_packets(run["folder"], f"{name}{code}", trim_header, ton_code,
+                                            code)["ioff_ma"][0]
         return trials[code]
 
     return predicted_code(current, TARGET_MA, STEP_MA, start=MID_SCALE)
@@ -95,8 +101,7 @@ def main():
     corner_header = spice.header(run["header"])
 
     # on-time code for this sample from one packet at the nominal code, held for every run below
-    probe = packets.run_packets(run["folder"], "ontime_probe", trim_header, VIN, NOMINAL_TON_CODE, MID_SCALE,
-                                step=STEP)
+    probe = detector_packets(run["folder"], "ontime_probe", trim_header, NOMINAL_TON_CODE, MID_SCALE)
     ton_code = ontime_for(probe["ipk_ma"][0], NOMINAL_TON_CODE, TARGET_IPK_MA)
 
     # the probe is the first trial when the on-time code stays at its nominal value
@@ -112,9 +117,9 @@ def main():
 
     nominal = not has_mismatch(run["header"])
     columns = {}
-    figures = packets.run_packets(run["folder"], "corner", corner_header, VIN, ton_code, code,
-                                  packets=2, step=DECISION_STEP if nominal else STEP,
-                                  probes=DETECTOR_PROBES, columns=columns)
+    figures = detector_packets(run["folder"], "corner", corner_header, ton_code, code,
+                               step=DECISION_STEP if nominal else STEP, packets=2,
+                               probes=DETECTOR_PROBES, columns=columns)
     for value in figures["ioff_ma"]:
         print(f"ioff_ma = {value:.6g}")
     for value in figures["ipk_ma"]:
@@ -125,14 +130,12 @@ def main():
 
     # shortest dead time: the lowest peak current that the on-time trim allows
     short_code = ontime_for(figures["ipk_ma"][0], ton_code, SHORT_IPK_MA)
-    short = packets.run_packets(run["folder"], "short_dead_time", corner_header, VIN, short_code, code,
-                                step=STEP)
+    short = detector_packets(run["folder"], "short_dead_time", corner_header, short_code, code)
     print(f"ton_code_short = {short_code}")
     print(f"ipk_short_ma = {short['ipk_ma'][0]:.6g}")
     print(f"ioff_ma = {short['ioff_ma'][0]:.6g}")
 
-    untrimmed = packets.run_packets(run["folder"], "untrimmed", corner_header, VIN, ton_code, MID_SCALE,
-                                    step=STEP)
+    untrimmed = detector_packets(run["folder"], "untrimmed", corner_header, ton_code, MID_SCALE)
     print(f"ioff_untrimmed_ma = {untrimmed['ioff_ma'][0]:.6g}")
 
 
