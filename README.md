@@ -102,8 +102,10 @@ all three corners, with the samples that its rows ask for. The zcd and harvest b
 timed at their present step caps, and the others, which the step change does not touch, on the
 build before it.
 
-The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 86.1 CPU minutes
-(5018 s user, 149 s system) and 11 min 56 s on 8 cores, so 2 cores need at least 43 minutes.
+The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 75.6 CPU minutes
+(4399 s user, 137 s system) and 10 min 32 s on 8 cores, so 2 cores need at least 38 minutes.
+An earlier run of the same benches took 86.1 CPU minutes, so the figure moves by about 15%
+from run to run.
 The bench timings below ran beside another CI run and add up to more.
 
 | bench | what it runs | CPU (s) |
