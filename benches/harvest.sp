@@ -8,7 +8,8 @@ dcell cell 0 pv_junction
 .model pv_junction d(is=2.2e-10 n=2 xti=0 eg=0.6)
 rcell cell vin 20
 
-vrst_source rst_ext 0 pwl(0 0 2u 0 2.001u {vdd})
+* RST_N starts high and falls at 10 ns, so the sequencer sees a reset edge inside the run
+vrst_source rst_ext 0 pwl(0 {vdd} 10n {vdd} 11n 0 2u 0 2.001u {vdd})
 rrst rst_ext rst_n 1k
 
 .ic v(vin)=0.4

@@ -6,7 +6,8 @@
 vcell cell 0 0.35
 rcell cell vin 20
 
-vrst_source rst_ext 0 pwl(0 0 2u 0 2.001u {vdd})
+* RST_N starts high and falls at 10 ns, so the sequencer sees a reset edge inside the run
+vrst_source rst_ext 0 pwl(0 {vdd} 10n {vdd} 11n 0 2u 0 2.001u {vdd})
 rrst rst_ext rst_n 1k
 
 .ic v(vin)=0.35

@@ -5,8 +5,11 @@
 
 * bias line
 * The 50 nA reference stays on between packets, so this line is held at no cost to the block. The
-* diode is one finger of the pair, so the pair current is 48 times the reference at every corner.
-xm0 IBIAS IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode is two fingers of the pair in series, so the pair current is 96 times the reference at
+* every corner: 4.8 uA a side keeps b's time constant, and with it the lag of the first stage
+* behind LX, half of what 48 times gave.
+xm0a IBIAS IBIAS ibias_mid VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xm0b ibias_mid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
 * sense switch and hold
 * The sense switch is a 1/1000 replica of mp (same length, gate on GP), so the sink currents below

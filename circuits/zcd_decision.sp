@@ -5,8 +5,10 @@
 xchold IBIAS VBAT sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * sink line
-* one finger copy of the reference into an nmos unit; every sink below is made of that unit
-xmn0 nb IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a copy of the reference diode (two pair fingers in series) into an nmos unit; every sink below is
+* made of that unit
+xmn0a nb IBIAS nb_mid VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+xmn0b nb_mid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
 xmnd nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcnb nb VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xigp_p GP_B GP VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -19,10 +21,10 @@ xigp_n GP_B GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmsk nsk GP_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * early trip
-* 23 units (1.15 uA) drawn through the sense switch. The drawn front end carries 55 fF of wiring on
-* b, which delays the first stage by about four codes, so seven units more than the schematic
-* needed bring the trimmed code of the extracted block back near mid-scale.
-xme S nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=23 mult=23 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 units (0.8 uA) drawn through the sense switch. They stand in for the lag of the first stage
+* and the decision behind LX, so that the trim lands near mid-scale (codes 7, 5 and 8 at tt,
+* slow_cold and fast_hot, extracted front end, no mismatch).
+xme S nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * offset trim
 * binary sinks, each drawn through the sense switch (bit low) or the reference switch (bit high),
@@ -77,7 +79,9 @@ xic2n cbuf cb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * decision out, so the blanking only has to cover LX settling and the kick of the sinks when mp
 * turns on. At 150 ns (slow_cold) it outlasted the trip in the shortest drain phase and set ZERO
 * itself, and at 15 ns (fast_hot) the kick of a high trim code set ZERO 10 ns into the drain.
-xbs dsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=5 l=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* two in series, as the reference diode is
+xbsa dsrc IBIAS dmid VBAT sky130_fd_pr__pfet_01v8 w=5 l=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbsb dmid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=5 l=0.9 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbsw d arm_b dsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbdis d arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcd d VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -91,7 +95,8 @@ xid2n arm_late d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * never set and MP would stay on while the inductor current reverses. This timer sets seen about
 * 110 ns after ARM at tt (75 ns at fast_hot, 150 ns at slow_cold), long after the comparator sets
 * it in a normal packet, so ZERO then follows the comparator at once.
-xts tsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtsa tsrc IBIAS tmid VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtsb tmid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtsw timer arm_b tsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtdis timer arm_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct timer VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2

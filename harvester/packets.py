@@ -82,7 +82,8 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, st
         "dcell cell 0 pv_junction",
         f".model pv_junction d(is={JUNCTION_IS} n={JUNCTION_N} xti=0 eg=0.6)",
         "rcell cell vin 20",
-        f"vrst_source rst_ext 0 pwl(0 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
+        # RST_N starts high and falls at 10 ns, so the sequencer sees a reset edge inside the run
+        f"vrst_source rst_ext 0 pwl(0 {{vdd}} 10n {{vdd}} 11n 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
         "rrst rst_ext rst_n 1k",
         f".ic v(vin)={vin} v(cell)={vin}",
         turn_off_counter(gate, packets),

@@ -113,7 +113,7 @@ def pair_islands():
         while i + count < len(units) and units[i + count] == letter:
             count += 1
         if letter == "0":
-            islands.append(island(["VBAT", "IBIAS"], ["IBIAS"]))
+            islands.append(island(["VBAT", "IBIAS_MID", "IBIAS"], ["IBIAS"] * 2))
         else:
             source, drain = nets[letter]
             columns = [source if j % 2 == 0 else drain for j in range(2 * count + 1)]
