@@ -75,7 +75,7 @@ xic2p cbuf cb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.243
 xic2n cbuf cb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * blanking after ARM
-* about 50 ns at tt, 90 ns at slow_cold and 27 ns at fast_hot. The seen latch keeps an early
+* about 50 ns at tt, 80 ns at slow_cold and 31 ns at fast_hot. The seen latch keeps an early
 * decision out, so the blanking only has to cover LX settling and the kick of the sinks when mp
 * turns on. At 150 ns (slow_cold) it outlasted the trip in the shortest drain phase and set ZERO
 * itself, and at 15 ns (fast_hot) the kick of a high trim code set ZERO 10 ns into the drain.
@@ -92,9 +92,9 @@ xid2n arm_late d_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * drain timeout
 * If the comparator is never on the not-zero side (a packet with a very small peak), seen would
-* never set and MP would stay on while the inductor current reverses. This timer sets seen about
-* 110 ns after ARM at tt (75 ns at fast_hot, 150 ns at slow_cold), long after the comparator sets
-* it in a normal packet, so ZERO then follows the comparator at once.
+* never set and MP would stay on while the inductor current reverses. This timer, three fifths of
+* the blanking current into the same capacitor, sets seen after the blanking has ended and long
+* after the comparator sets it in a normal packet, so ZERO then follows the comparator at once.
 xtsa tsrc IBIAS tmid VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtsb tmid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.9 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtsw timer arm_b tsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

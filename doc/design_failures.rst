@@ -82,9 +82,14 @@ Sequencer command lost in a few co-simulated runs (open)
    if it had missed the reset edge at time zero, which the packet decks give only through the
    initial value of RST_N. Driving RST_N high and then low after the start would give that edge
    inside the run, and is the next thing to try.
-   Fix: none yet. Every case stopped its bench, so no figure was taken from them, but a lost
-   command that only shifts a figure cannot be ruled out. Four whole runs with Verilator met
-   no such case.
+   Change: the packet decks of the zcd and ontime benches, the harvest deck and the idle deck now
+   start with RST_N high and drop it at 10 ns, so the sequencer gets a reset edge inside the run
+   and no longer depends on how its initial values are taken. The fault has not been
+   reproduced, so whether this cures it is not known. d_cosim states that it does not support
+   abandoning a timestep, which is another possible cause that this change does not touch.
+   Fix: none confirmed. Every case stopped its bench, so no figure was taken from them, but a
+   lost command that only shifts a figure cannot be ruled out. Four whole runs with Verilator
+   met no such case.
 
 On-time one-shot
 ----------------
@@ -198,7 +203,7 @@ Decision under 7 ns at fast_hot
    8.1 to 8.6 ns at fast_hot and 10.1 to 10.2 ns at tt. The armed current rose from 12.5 to
    16.7 uA (stage_zcd, tt).
 
-Decision over 13 ns at slow_cold (open)
+Decision over 13 ns at slow_cold
    Cause: the second stage integrates its current difference on c, and c has to rise from its
    balance level, which is the mirror diode voltage, to the logic threshold. At slow_cold the
    mirror diode sits at 0.37 V (1.23 V source-gate), so c has to rise about 0.4 V beyond
@@ -209,7 +214,7 @@ Decision over 13 ns at slow_cold (open)
    12/1, thresholds from NMOS-skewed to PMOS-skewed, and a threshold set by a replica of the
    mirror device (trip at balance, 19 to 22 ns). None brought slow_cold below 12.5 ns with
    fast_hot above 7 ns.
-   Fix: none yet.
+   Fix: see the entry below on the decision delay after the step change.
 
 Drain phase without an end
    Cause: ZERO can set only once the comparator has been seen on the not-zero side. A packet
@@ -233,10 +238,13 @@ Untrimmed spread at fast_hot over its limit (open)
    Cause: not separated yet. Over 30 samples at mid-scale the current at turn-off has a sigma of
    0.36 mA at fast_hot (limit 0.35 mA), 0.33 mA at tt and 0.28 mA at slow_cold. The figure
    includes the spread of the peak current, since each sample runs at its own on-time code.
-   The trim still reaches the window with codes 4 to 12 at fast_hot, none at 0 or 15.
+   The trim still reaches the window with codes 4 to 12 at fast_hot, none at 0 or 15. With the
+   extracted front end the sigma was 0.44 mA at fast_hot, and after the first stage's current
+   doubled it is 0.39 mA, with codes 4 to 12 and every trimmed value from 0.12 to 0.61 mA (zcd,
+   fast_hot, 30 samples, extracted front end).
    Fix: none yet.
 
-Decision delay at slow_cold after the step change (open)
+Decision delay at slow_cold after the step change
    Cause: at the converged step the delay is 11.4 to 11.5, 14.8 to 14.9 and 9.3 to 9.4 ns at
    tt, slow_cold and fast_hot (zcd, no mismatch, 0.5 ns). Most of it lies inside the decision
    cell: with a 27 uA tail, 12.5 of the 14.4 ns at slow_cold ran from the first stage's trip to
@@ -247,7 +255,17 @@ Decision delay at slow_cold after the step change (open)
    8.7 ns at tt, slow_cold and fast_hot, and at 0.42 um 10.4, 14.0 and 7.7 ns. The spread from
    slow_cold to fast_hot stays near 6.3 ns against the 6 ns window, so a threshold shift alone
    cannot meet the row, and the path from the trip to ZERO has to get faster at every corner.
-   Fix: none yet.
+   A probe of the same deck (slow_cold, no mismatch) put 11.1 ns of the 15 ns between the trip
+   and c reaching the logic threshold, and 1.5 ns between ZERO and MP's command through the
+   sequencer. c has to climb 0.6 V while b moves past a only as fast as b's own time constant
+   lets it, and at slow_cold that time constant is the longest.
+   Fix (fourth attempt): the first stage's current doubled, from 48 to 96 times the reference,
+   by making the reference diode two fingers of the pair in series. The copy that feeds the
+   sinks and the sources of the blanking and the timer are stacked the same way, so the sinks
+   stay at one reference current a unit. b's time constant halves, so b runs past a twice as
+   fast. The decision delay is 9.75, 12.83 to 12.85 and 8.02 ns at tt, slow_cold and fast_hot
+   (zcd, no mismatch, 0.5 ns, extracted front end), and 9.75, 12.89 and 8.03 ns at 0.25 ns.
+   The margin at slow_cold is 0.11 ns. The pair's extra 4.8 uA runs only while EN is high.
 
 Detector bench
 --------------
@@ -323,9 +341,18 @@ Static trip at code 8 above its row at slow_cold
    current through the sense replica the three are the same 1.41 mA, and the dynamic trim
    still lands near mid-scale (codes 7, 5 and 9, zcd without mismatch), because the extra
    units only stand in for the delay that b's wiring adds.
-   Fix: not done. The cause is the 55 fF of wiring on b, which needs the pair redrawn with a
-   shorter b bus so that the early trip can return to 16 units. The row stays on the pending
-   list with its figure.
+   Attempt: the pair drawn with 4 um fingers, 24 to a side, which halves the length of b's bus
+   and cut b's wiring from 55 to 45 fF. The 4 um fingers fall into another width bin of the
+   kit's models than the 2 um reference diode, which moved the mirror ratio, so the diode and
+   the sink copy were redrawn as two 4 um fingers in series. The trimmed codes stayed at 7, 5
+   and 9, the static trip at 5.99, 7.66 and 5.19 mV, and the decision delay grew by 0.5 ns
+   (zcd and front, no mismatch, extracted front end). It was put back. b's wiring is only part
+   of b's capacitance; the diode load's gate and the pair's drain carry the rest.
+   Fix: b's time constant halved by doubling the first stage's current (see the decision delay
+   after the step change), which removes the delay that the seven extra units stood in for.
+   The early trip is back at 16 units, the trimmed codes are 7, 5 and 8, and the static trip at
+   code 8 is 4.02, 5.10 and 3.50 mV at tt, slow_cold and fast_hot (front and zcd, extracted
+   front end, no mismatch).
 
 Premature ZERO at a high trim code in the shortest drain phase
    Cause: with 23 early-trip units, fast_hot sample 28 needed code 15, and in its shortest

@@ -145,6 +145,11 @@ delay by up to 1.9 ns, and the efficiency at fast_hot by 0.22 points.
 With the zcd bench at 1 ns and its nominal run at 0.5 ns, halving both moved the current at
 turn-off by at most 0.028 mA and the decision delay by at most 0.05 ns at the three corners.
 
+After the first stage's current doubled (Design failures, decision delay after the step
+change) the zcd bench without mismatch was run again at its caps and at half of them: the
+current at turn-off moved by at most 0.022 mA and the decision delay by at most 0.06 ns at
+the three corners (9.75, 12.89 and 8.03 ns at half the cap).
+
 .. list-table:: Harvest bench efficiency (%) at four caps, trims at the zcd bench's own step
    :header-rows: 1
 

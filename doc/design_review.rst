@@ -140,11 +140,13 @@ that review.
      - The decision delay moved from 16 ns at the trim point to 31.5 ns at slow_cold, and the
        pair's bias ratio drifted 31% with corner, so a code trimmed at 27 C landed at -0.45 mA.
      - high
-     - The pair's bias diode is one finger of the pair, the second stage has its own armed
-       tail, and the early trip is a current through a replica of MP driven by MP's gate.
-     - Project row decision_delay (7 to 13 ns, every corner, no mismatch). Met at tt and
-       fast_hot, missed at slow_cold (13.1 to 13.9 ns) and listed as pending. zero_current at
-       every corner with codes trimmed at 27 C and 1.80 V, then frozen.
+     - The pair's bias diode is two fingers of the pair in series, so the pair runs at 96 times
+       the reference at every corner, the second stage has its own armed tail, and the early
+       trip is a current through a replica of MP driven by MP's gate.
+     - Project row decision_delay (7 to 13 ns, every corner, no mismatch), met at the three
+       corners after the first stage's current doubled (see Design failures, decision delay
+       after the step change). zero_current at every corner with codes trimmed at 27 C and
+       1.80 V, then frozen.
    * - 2.3
      - The harvest run's 20 ns step decided the current at MP turn-off (3.16 mA against
        0.37 mA at 0.5 ns).
