@@ -350,9 +350,18 @@ Static trip at code 8 above its row at slow_cold
    of b's capacitance; the diode load's gate and the pair's drain carry the rest.
    Fix: b's time constant halved by doubling the first stage's current (see the decision delay
    after the step change), which removes the delay that the seven extra units stood in for.
-   The early trip is back at 16 units, the trimmed codes are 7, 5 and 8, and the static trip at
-   code 8 is 4.02, 5.10 and 3.50 mV at tt, slow_cold and fast_hot (front and zcd, extracted
-   front end, no mismatch).
+   The early trip went back to 16 units, which gave codes 7, 5 and 8 and a static trip at code 8
+   of 4.02, 5.10 and 3.50 mV at tt, slow_cold and fast_hot (front and zcd, extracted front end,
+   no mismatch).
+
+Trim range low at slow_cold with 16 early-trip units
+   Cause: with 16 units the 30 mismatch samples of the whole run trimmed to codes 1 to 9 at
+   slow_cold, four of them at code 1, and to 4 to 12 at fast_hot (zcd, extracted front end),
+   so the low end had one spare code.
+   Fix: 18 units. The nominal codes are 8, 6 and 9, the samples use codes 2 to 10 at slow_cold
+   and 5 to 13 at fast_hot, every trimmed value lies from -0.10 to 0.59 mA, and the static trip
+   at code 8 is 4.57, 5.82 and 3.97 mV (zcd with 30 samples at slow_cold and fast_hot, zcd
+   without mismatch at tt, front; extracted front end).
 
 Premature ZERO at a high trim code in the shortest drain phase
    Cause: with 23 early-trip units, fast_hot sample 28 needed code 15, and in its shortest
