@@ -213,8 +213,8 @@ Crossings
 1.6 V and 0 C with typical passives (ss_cold_low), ff at 1.6 V and 70 C with low passives
 (ff_hot_low), ff at 1.95 V and 70 C with high passives (ff_rc_high) and ss at 1.6 V and 0 C with
 low passives (ss_rc_low). The run of 2026-12-22 was made on the extracted power stage and
-detector front end as they are now, at the zcd bench's earlier 2 ns step cap, and took 335 CPU
-seconds.
+detector front end with the detector's first stage at 96 times the reference and 18 early-trip
+units, at the present step caps, and took 478 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +233,8 @@ seconds.
    * - ontime, vIN 0.3 and 0.5 V
      - 4.80 to 5.13 mA; ff_rc_high trims to code 1, one code from the end of the range
    * - zcd, no mismatch
-     - -0.01 to 0.44 mA at turn-off, decision delay 9.95 to 12.77 ns; ff_rc_high trims the
-       detector to code 4 and its shortest dead-time case cannot reach 4.25 mA (4.72 mA at
-       on-time code 0)
+     - -0.01 to 0.47 mA at turn-off with codes 5 to 10, decision delay 8.72 to 12.78 ns;
+       ff_rc_high's shortest dead-time case cannot reach 4.25 mA (4.72 mA at on-time code 0)
    * - switches at 1.6 V
      - RMN 1.04 to 1.13 ohm, RMP 4.6 to 5.4 ohm
 
@@ -248,10 +247,10 @@ On-time code one step either way
 
 ``make ontime_step`` runs the harvest bench at every corner with the on-time code one step above
 and below the trimmed code. In the run of 2026-12-22 on the extracted power stage and detector
-front end, at the earlier step caps (10 ns for the harvest, 2 ns for its detector trim, 887 CPU
-seconds), every run gave exactly one packet for each comparator event, with a
-holdoff margin ratio of 0.59 (slow_cold, code 0) to 1.79 (fast_hot, code 14) and efficiency
-81.5 to 88.2%.
+front end, with the detector's first stage at 96 times the reference and 18 early-trip units,
+at the present step caps (1449 CPU seconds), every run gave exactly one packet for each
+comparator event, with a holdoff margin ratio of 0.60 (slow_cold, code 0) to 1.79 (fast_hot,
+code 14) and efficiency 80.7 to 87.7%.
 
 Detector yield
 --------------
