@@ -117,6 +117,16 @@ Trim codes 1, 6 and 14 with one unit cell
    Fix: 14 fixed units of 4.73 um (47.8 fF, 5% a step at code 6), which gives 1.23, 5.97 and
    13.09, so codes 1, 6 and 13 with about 0.7 of a code to spare at ss and 1.4 at ff.
 
+Trim range used up by mismatch (open)
+   Cause: with mismatch the peak current at code 6 spreads with a sigma of 0.31 mA (8%) at
+   fast_hot, so 12 of 30 fast_hot samples need code 15 and 3 of 30 slow_cold samples code 0
+   (zcd, 30 samples at each corner, on-time code predicted for each sample). The source is not
+   separated by a run yet. From the device areas alone, the smallest matched device in the ramp
+   path is the single force device (1.5 by 1 um) against its tenfold copy, and at its gm/Id of
+   17 each millivolt of threshold difference between them moves the ramp current by 1.7%.
+   Fix: none yet. A larger force device and copy, or a wider trim step, would each need the
+   amplifier loop and the trim codes to be checked again.
+
 Zero-current detector and power stage
 -------------------------------------
 
