@@ -257,8 +257,9 @@ Detector yield
 
 ``make zcd_yield`` runs the zcd bench on 200 mismatch samples at fast_hot, the corner with the
 widest untrimmed spread, and counts the samples that the trim cannot bring into the -0.4 to
-+0.8 mA window. It was run on 2026-12-22 with ZCD_YIELD_JOBS=4 on the extracted front end, at
-the bench's earlier 2 ns step cap, and took about 90 CPU minutes.
++0.8 mA window. It was run on 2026-12-22 with ZCD_YIELD_JOBS=6 on the extracted front end, with
+the detector's first stage at 96 times the reference and 18 early-trip units, at the present
+step caps, and took 164 CPU minutes (9536 s user, 298 s system).
 
 .. list-table::
    :header-rows: 1
@@ -268,13 +269,16 @@ the bench's earlier 2 ns step cap, and took about 90 CPU minutes.
    * - Samples outside the window after trim, or without a value
      - 0 of 200
    * - Current at MP turn-off, trimmed (600 values)
-     - 0.14 to 0.67 mA
+     - -0.06 to 0.62 mA
    * - Current at MP turn-off at code 8, untrimmed
-     - -0.25 to 2.21 mA, sigma 0.42 mA
+     - 0.02 to 1.91 mA, sigma 0.37 mA
    * - Detector codes
-     - 3 to 15, two samples at code 15
+     - 5 to 14, six samples at code 14, none at 0 or 15
    * - On-time codes
      - 6 to 15, 64 samples at code 15
 
-Every part trims into the window, but two samples in 200 sit at the last detector code with no
-code to spare, and the on-time trim runs out for a third of the parts at fast_hot.
+Every part trims into the window and every detector code has one code to spare, while the
+on-time trim runs out for a third of the parts at fast_hot (Design failures, trim range used up
+by mismatch). The run before the detector change (first stage at 48 times the reference, 23
+early-trip units, 2 ns step cap) also found 0 of 200 outside, with an untrimmed sigma of
+0.42 mA and two samples at detector code 15.
