@@ -149,6 +149,11 @@ After the first stage's current doubled (Design failures, decision delay after t
 change) the zcd bench without mismatch was run again at its caps and at half of them: the
 current at turn-off moved by at most 0.022 mA and the decision delay by at most 0.06 ns at
 the three corners (9.75, 12.89 and 8.03 ns at half the cap).
+``make step_check`` on the present design (tt and fast_hot, 1940 CPU seconds) passed every
+rule: halving the step moved the harvest efficiency by at most 0.007 points with the same
+packets per event, the current at turn-off by at most 0.027 mA, the decision delay by at most
+0.027 ns and the peak current by at most 0.0012 mA. The efficiency tables below were made
+before the detector change.
 
 .. list-table:: Harvest bench efficiency (%) at four caps, trims at the zcd bench's own step
    :header-rows: 1
