@@ -78,7 +78,7 @@ Characteristics
 
 VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, cell at 50 uW. The trim codes
 are those that the trim procedure finds at 27 C and 1.80 V for the corner's process: on-time
-codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
+codes 6, 1 and 13 and detector codes 8, 6 and 9 at tt, slow_cold and fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -91,15 +91,15 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
      - Bench
    * - Net power into the battery
      - at least 30 uW
-     - 43.1 uW
-     - 44.1 uW
-     - 40.7 uW
+     - 42.7 uW
+     - 43.9 uW
+     - 40.2 uW
      - harvest
    * - Efficiency, battery power over cell power
      - at least 65%
-     - 86.5%
-     - 88.2%
-     - 82.1%
+     - 85.8%
+     - 87.7%
+     - 81.0%
      - harvest
    * - Cell power over whole packets
      - 47.5 to 52.5 uW
@@ -128,7 +128,7 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
    * - Packet rate
      -
      - 63.0 kHz
-     - 62.1 kHz
+     - 62.2 kHz
      - 63.2 kHz
      - harvest
    * - Peak inductor current, VIN 0.3 to 0.5 V
@@ -139,15 +139,15 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
      - ontime
    * - Inductor current at MP turn-off, trimmed at 27 C and 1.80 V, 30 mismatch samples
      - -0.4 to +0.8 mA
-     - 0.11 to 0.37 mA
-     - -0.14 to 0.11 mA
-     - 0.22 to 0.61 mA
+     - 0.09 to 0.32 mA
+     - -0.10 to 0.14 mA
+     - 0.13 to 0.59 mA
      - zcd
    * - The same at mid-scale code 8, untrimmed
      -
-     - -0.47 to 1.30 mA
-     - -0.77 to 0.74 mA
-     - 0.07 to 2.16 mA
+     - -0.45 to 0.75 mA
+     - -0.70 to 0.28 mA
+     - 0.02 to 1.41 mA
      - zcd
    * - Idle VBAT current, no packets
      - at most 1.0 uA
@@ -169,7 +169,7 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
      - startup
    * - Inductor emptied after RST_N in energize
      -
-     - 72.6 ns
+     - 72.5 ns
      - 73.6 ns
      - 75.1 ns
      - reset
@@ -189,13 +189,12 @@ codes 6, 1 and 13 and detector codes 7, 5 and 9 at tt, slow_cold and fast_hot.
 Known limitations
 -----------------
 
-* The detector's decision delay, from the first stage's trip to MP's gate, is 14.8 to 14.9 ns
-  at slow_cold against the 7 to 13 ns it was designed for (zcd). The current at MP turn-off
-  still meets its window there.
-* The untrimmed offset of the zero-current detector spreads by 0.44 mA sigma at fast_hot
+* The detector's decision delay, from the first stage's trip to MP's gate, is 9.76, 12.88 and
+  8.03 to 8.04 ns at tt, slow_cold and fast_hot (zcd, no mismatch), inside the 7 to 13 ns it
+  was designed for, with 0.12 ns to spare at slow_cold.
+* The untrimmed offset of the zero-current detector spreads by 0.41 mA sigma at fast_hot
   (30 samples), above the 0.35 mA planned. Over 200 fast_hot samples every part trimmed into
-  the window, and two of them needed the last trim code (make zcd_yield, at the bench's
-  earlier 2 ns step).
+  the window with detector codes 5 to 14 (make zcd_yield, sigma 0.37 mA).
 * With mismatch the on-time trim runs out: 12 of 30 fast_hot samples need code 15 and 3 of 30
   slow_cold samples code 0 (zcd, on-time code predicted for each sample).
 * The gate drivers and the detector's decision stages are not drawn, so their wiring is

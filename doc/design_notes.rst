@@ -93,7 +93,7 @@ cell, so a step is 5% of CT at code 6 at every process. The trim is needed becau
 and the MIM capacitor move by up to +31% and -21% together across the process corners, and at
 27 C and 1.80 V it gives codes 6, 1 and 13 for the tt, ss and ff processes. The zero-current detector has a 4-bit
 offset trim with code 8 at mid-scale, because 1 mV of offset is 0.27 mA of inductor current at
-MP's lowest resistance. Its nominal trim lands on codes 7, 5 and 9 for the tt, ss and ff
+MP's lowest resistance. Its nominal trim lands on codes 8, 6 and 9 for the tt, ss and ff
 processes (zcd, no mismatch).
 
 Bias

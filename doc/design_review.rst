@@ -158,7 +158,9 @@ that review.
      - m= on kit devices without mult= overstated mismatch by up to three times.
      - medium
      - mult=N beside every m=N in every block, then the detector pair and loads resized.
-     - zero_current_untrimmed at 30 samples a corner (sigma 0.28 to 0.36 mA). make zcd_yield.
+     - zero_current_untrimmed at 30 samples a corner (sigma 0.30, 0.36 and 0.41 mA at
+       slow_cold, tt and fast_hot in the last whole run, above the 0.35 mA aim at fast_hot).
+       make zcd_yield (0 of 200 fast_hot samples outside the window after trim).
    * - 2.5
      - The on-time trim reached code 15 at fast_hot, because the trim unit lost more to its
        edge than the fixed capacitor did.

@@ -28,8 +28,8 @@ input power. Every block runs from the battery.
 ## Results
 
 Every figure below comes from the whole `signoff run` of the three configurations in signoff/
-on a clean clone, as CI runs it (2026-12-22, verdicts SIGNOFF OPEN for harvester and zcd,
-SIGNOFF PASS for power_stage). The sequencer is co-simulated through Verilator. The netlist
+on a clean clone, as CI runs it (2026-12-22, verdicts SIGNOFF OPEN for harvester, SIGNOFF
+PASS for power_stage and zcd). The sequencer is co-simulated through Verilator. The netlist
 column tells what was simulated: E means that the drawn blocks in the bench (the power stage
 and the detector front end) come from their extracted layout, capacitance only, and every other
 block from its schematic, and S means schematic alone. The limits are the specification's,
@@ -42,17 +42,17 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 
 | figure | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| net power into the battery at 50 uW | at least 30 uW | 43.1 uW | 44.1 uW | 40.7 uW | harvest | E |
-| efficiency | at least 65% | 86.5% | 88.2% | 82.1% | harvest | E |
+| net power into the battery at 50 uW | at least 30 uW | 42.7 uW | 43.9 uW | 40.2 uW | harvest | E |
+| efficiency | at least 65% | 85.8% | 87.7% | 81.0% | harvest | E |
 | cell power | 47.5 to 52.5 uW | 49.8 uW | 50.0 uW | 49.6 uW | harvest | E |
 | mean vIN | 0.385 to 0.415 V | 0.3986 V | 0.3996 V | 0.3976 V | harvest | E |
 | vIN ripple | at most 40 mV | 18.9 mV | 19.2 mV | 18.9 mV | harvest | E |
 | packets per comparator event (20 events) | exactly 1 | 1 | 1 | 1 | harvest | E |
 | holdoff margin over fire's falling delay (P) | at least 0.3 | 1.21 | 0.84 | 1.67 | harvest | E |
 | peak current, vIN 0.3 to 0.5 V, on-time trimmed at 27 C | 4.25 to 5.75 mA | 4.88 to 5.10 mA | 4.81 to 5.08 mA | 4.92 to 5.13 mA | ontime | E |
-| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.11 to 0.37 mA | -0.14 to 0.11 mA | 0.22 to 0.61 mA | zcd | E |
-| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.47 to 1.30 mA, missed | -0.77 to 0.74 mA, missed | 0.07 to 2.16 mA, missed | zcd | E |
-| decision delay, trip to MP's gate (P) | 7 to 13 ns | 11.4 to 11.5 ns | 14.8 to 14.9 ns, missed | 9.3 to 9.4 ns | zcd | E |
+| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.09 to 0.32 mA | -0.10 to 0.14 mA | 0.13 to 0.59 mA | zcd | E |
+| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.45 to 0.75 mA, missed | -0.70 to 0.28 mA, missed | 0.02 to 1.41 mA, missed | zcd | E |
+| decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.76 ns | 12.88 ns | 8.03 to 8.04 ns | zcd | E |
 | MN above 1.95 V and VBAT + 0.1 V at the handovers (P) | at most 2 ns | 0.74 ns | 0.75 ns | 0.93 ns | handover | E |
 | idle VBAT current | at most 1.0 uA | 0.83 uA | | | idle | E |
 | packets with vIN held below target (P) | 0 | 0 | 0 | 0 | idle | E |
@@ -60,25 +60,22 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 | bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | 22.0 us | 16.3 us | startup | S |
 | settled bias current against its design value (P) | at most 20% | 0.8% | 11.4% | 16.8% | startup | S |
 | upper trip mean and 3 sigma against VREF, 20 samples (P) | -4 to +19 mV | 1.3 to 12.1 mV | 2.1 to 13.3 mV | 0.7 to 10.9 mV | hysteretic_mismatch | S |
-| inductor emptied after RST_N in energize (P) | at most 150 ns | 72.6 ns | 73.6 ns | 75.1 ns | reset | E |
+| inductor emptied after RST_N in energize (P) | at most 150 ns | 72.5 ns | 73.6 ns | 75.1 ns | reset | E |
 | packets while RST_N is held in a power-up (P) | 0 | 0 | 0 | 0 | powerup | E |
-| longest MN conduction through power-up (P) | at most 1600 ns | 421 ns | 571 ns | 312 ns | powerup | E |
+| longest MN conduction through power-up (P) | at most 1600 ns | 421 ns | 571 ns | 313 ns | powerup | E |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | RTL |
 | RMN, power stage alone (P) | at most 1.6 ohm | 1.01 ohm | 1.07 ohm | 0.95 ohm | switches | E |
-| static trip at code 8, detector alone (P) | 0.8 to 7.0 mV | 6.01 mV | 7.66 mV, missed | 5.22 mV | front | E |
+| static trip at code 8, detector alone (P) | 0.8 to 7.0 mV | 4.57 mV | 5.82 mV | 3.97 mV | front | E |
 
 The trim procedure of each run sets the on-time code at 27 C and 1.80 V for the corner's
 process (codes 6, 1 and 13 at tt, slow_cold and fast_hot) and the detector code the same way
-(7, 5 and 9 without mismatch). The power stage and the detector front end pass DRC in KLayout
+(8, 6 and 9 without mismatch). The power stage and the detector front end pass DRC in KLayout
 and Magic, LVS in netgen and extraction. The planted layout fault (a Kelvin tap moved to the
 wrong column) fails LVS, and the planted circuit fault (the bias start-up capacitor tied to
 VBAT) fails the settled bias current row, as they must.
 
 These items are open and listed in signoff/pending:
 
-* The decision delay at slow_cold is 14.8 to 14.9 ns against at most 13 ns.
-* The static trip at code 8 is 7.66 mV at slow_cold against at most 7.0 mV, because the early
-  trip was raised to make up for the drawn wiring on b in the detector.
 * With mismatch the on-time trim runs out at both ends (12 of 30 fast_hot samples at code 15,
   3 of 30 slow_cold samples at code 0).
 * The gate drivers and the detector's decision stages are simulated as schematic with
@@ -86,14 +83,16 @@ These items are open and listed in signoff/pending:
 * The Python loss model, the sequencer's flow through OpenROAD and the two planted faults that
   go with them are not built yet.
 
-The untrimmed spread of the detector is 0.44 mA sigma at fast_hot (30 samples), against the
-0.35 mA planned. `make zcd_yield`, run apart from CI on 2026-12-22 (200 samples at fast_hot,
-the same extracted front end, about 90 CPU minutes) at the zcd bench's earlier 2 ns step cap,
-found no part that the trim cannot bring into the window, with two parts at the last code.
+The untrimmed spread of the detector is 0.41 mA sigma at fast_hot (30 samples of the run
+above), against the 0.35 mA planned. `make zcd_yield`, run apart from CI on 2026-12-22 on the
+same design (200 samples at fast_hot, extracted front end, 164 CPU minutes), found no part that
+the trim cannot bring into the window, a sigma of 0.37 mA, and detector codes 5 to 14.
 
 In three runs the co-simulated sequencer lost one command, once with Icarus and twice with
 Verilator, and the bench stopped. The same decks ran correctly when repeated, and the cause is
-not found (doc/design_failures.rst, Benches).
+not found (doc/design_failures.rst, Benches). The packet, harvest and idle decks now give the
+sequencer a reset edge inside the run; the fault has not been seen since, but it was never
+reproduced, so that is no proof of a cure.
 
 ## CPU time
 
