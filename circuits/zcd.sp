@@ -5,9 +5,9 @@
 
 * bias line
 * The 50 nA reference stays on between packets, so this line is held at no cost to the block. The
-* diode is two fingers of the pair in series, so the pair current is 96 times the reference at
-* every corner: 4.8 uA a side keeps b's time constant, and with it the lag of the first stage
-* behind LX, half of what 48 times gave.
+* diode is two fingers of the pair in series, so the pair current is about 96 times the
+* reference at every corner: 4.8 uA a side keeps b's time constant, and with it the lag of the
+* first stage behind LX, near half of what 48 times gave.
 xm0a IBIAS IBIAS ibias_mid VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 xm0b ibias_mid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.29 as=0.58 pd=2.29 ps=4.58
 
