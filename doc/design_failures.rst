@@ -251,7 +251,13 @@ Untrimmed spread at fast_hot over its limit (open)
    The trim still reaches the window with codes 4 to 12 at fast_hot, none at 0 or 15. With the
    extracted front end the sigma was 0.44 mA at fast_hot, and after the first stage's current
    doubled it is 0.39 mA, with codes 4 to 12 and every trimmed value from 0.12 to 0.61 mA (zcd,
-   fast_hot, 30 samples, extracted front end).
+   fast_hot, 30 samples, extracted front end). The last whole run gave 0.30, 0.36 and 0.41 mA
+   at slow_cold, tt and fast_hot, and make zcd_yield 0.37 mA over 200 fast_hot samples. The
+   sources are not separated by a run. The loads have a third of the pair's gate area
+   (32 against 96 um2 a side) and, both in weak inversion at the same current, about the pair's
+   transconductance, so they are the likely larger term; wider loads are the next step, and
+   they add capacitance on b, which must be checked against the decision delay's 0.12 ns of
+   margin at slow_cold.
    Fix: none yet.
 
 Decision delay at slow_cold after the step change
