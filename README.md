@@ -98,19 +98,18 @@ reproduced, so that is no proof of a cure.
 
 Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of that bench at
 all three corners, with the samples that its rows ask for. The zcd and harvest benches were
-timed at their present step caps, and the others, which the step change does not touch, on the
-build before it.
+timed on the present detector, and the others, which the detector change and the step change
+do not touch, on an earlier build.
 
-The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 75.6 CPU minutes
-(4399 s user, 137 s system) and 10 min 32 s on 8 cores, so 2 cores need at least 38 minutes.
-An earlier run of the same benches took 86.1 CPU minutes, so the figure moves by about 15%
+The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 101.6 CPU minutes
+(5942 s user, 158 s system) and 13 min 50 s on 8 cores, so 2 cores need at least 51 minutes.
+Runs of the earlier detector took 75.6 and 86.1 CPU minutes, so the figure moves by about 15%
 from run to run.
-The bench timings below ran beside another CI run and add up to more.
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
-| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 4325 |
-| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 652 |
+| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 4256 |
+| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 707 |
 | powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 177 |
 | ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 163 |
 | reset | RST_N in energize and the restart, at each corner | 130 |
@@ -121,7 +120,7 @@ The bench timings below ran beside another CI run and add up to more.
 | startup | bias after a 10 us VBAT ramp, at each corner | 6 |
 | ontime_loop | loop gain of the on-time amplifier, at each corner | 2 |
 | sequencer | self-checking bench and reset test in Icarus | 1 |
-| all benches of the converter's configuration | | 5625 (93.8 min) |
+| all benches of the converter's configuration | | 5611 (93.5 min) |
 | signoff run of the power stage configuration | DRC, LVS, extraction, RMN and RMP at each corner, the planted layout fault | 13 |
 | signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 46 |
 
