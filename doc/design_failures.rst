@@ -258,6 +258,10 @@ Untrimmed spread at fast_hot over its limit (open)
    transconductance, so they are the likely larger term; wider loads are the next step, and
    they add capacitance on b, which must be checked against the decision delay's 0.12 ns of
    margin at slow_cold.
+   Attempt: loads of 1 by 8 um (twice the area) gave a decision delay of 12.7, 16.9 and 10.0 ns
+   at tt, slow_cold and fast_hot (zcd, no mismatch, extracted front end), far outside 7 to
+   13 ns, so it was put back before any mismatch run. Wider loads need the first stage's
+   current or the second stage reworked with them.
    Fix: none yet.
 
 Decision delay at slow_cold after the step change
