@@ -140,7 +140,7 @@ that review.
      - The decision delay moved from 16 ns at the trim point to 31.5 ns at slow_cold, and the
        pair's bias ratio drifted 31% with corner, so a code trimmed at 27 C landed at -0.45 mA.
      - high
-     - The pair's bias diode is two fingers of the pair in series, so the pair runs at 96 times
+     - The pair's bias diode is two fingers of the pair in series, so the pair runs at about 96 times
        the reference at every corner, the second stage has its own armed tail, and the early
        trip is a current through a replica of MP driven by MP's gate.
      - Project row decision_delay (7 to 13 ns, every corner, no mismatch), met at the three

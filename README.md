@@ -91,15 +91,15 @@ the trim cannot bring into the window, a sigma of 0.37 mA, and detector codes 5 
 In three runs the co-simulated sequencer lost one command, once with Icarus and twice with
 Verilator, and the bench stopped. The same decks ran correctly when repeated, and the cause is
 not found (doc/design_failures.rst, Benches). The packet, harvest and idle decks now give the
-sequencer a reset edge inside the run; the fault has not been seen since, but it was never
-reproduced, so that is no proof of a cure.
+sequencer a reset edge inside the run. The fault has not been seen in the runs made since (two
+whole CI runs, zcd_yield, step_check, crossings and ontime_step), but it was never reproduced,
+so that is no proof of a cure.
 
 ## CPU time
 
 Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of that bench at
 all three corners, with the samples that its rows ask for. The zcd and harvest benches were
-timed on the present detector, and the others, which the detector change and the step change
-do not touch, on an earlier build.
+timed on the present detector, and the others on an earlier build, with the earlier detector.
 
 The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 101.6 CPU minutes
 (5942 s user, 158 s system) and 13 min 50 s on 8 cores, so 2 cores need at least 51 minutes.
