@@ -101,8 +101,9 @@ Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of tha
 all three corners, with the samples that its rows ask for. The zcd and harvest benches were
 timed on the present detector, and the others on an earlier build, with the earlier detector.
 
-The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 101.6 CPU minutes
-(5942 s user, 158 s system) and 13 min 50 s on 8 cores, so 2 cores need at least 51 minutes.
+The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 103.8 CPU minutes
+(6067 s user, 161 s system) and 14 min 17 s on 8 cores, so 2 cores need at least 52 minutes.
+The run before it, on the same design, took 101.6 CPU minutes.
 Runs of the earlier detector took 75.6 and 86.1 CPU minutes, so the figure moves by about 15%
 from run to run.
 
