@@ -37,8 +37,8 @@ def photocurrent(vin):
     return PHOTOCURRENT + JUNCTION_IS * math.expm1(vin / (JUNCTION_N * thermal))
 
 
-def turn_off_counter(gate, packets):
-    """Bench logic that stops the run STOP_DELAY after MP's gate has risen packets times.
+def turn_off_counter(gate, packets, stop_delay=STOP_DELAY):
+    """Bench logic that stops the run stop_delay after MP's gate has risen packets times.
 
     A chain of flip-flops clocked by the gate shifts a one in, so the last stage rises at the
     turn-off that ends the last packet measured.
@@ -55,14 +55,15 @@ def turn_off_counter(gate, packets):
         lines.append(f"astop{index} stop_q{index - 1} stop_gate null null stop_q{index} stop_n{index} {model}")
     lines += [
         ".model stop_stage d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0)",
-        f".model stop_last d_dff(clk_delay={STOP_DELAY:g} set_delay=1p reset_delay=1p ic=0)",
+        f".model stop_last d_dff(clk_delay={stop_delay:g} set_delay=1p reset_delay=1p ic=0)",
         f"astop_out [stop_q{packets}] [stop_flag] stop_out",
         ".model stop_out dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)",
     ]
     return "\n".join(lines)
 
 
-def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step=STEP, probes=()):
+def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step=STEP, probes=(),
+                stop_delay=STOP_DELAY):
     """A deck that fires one packet, or a packet and more after each holdoff, with fire held high.
 
     EN low lets the packet in flight finish. The run ends shortly after the last packet asked
@@ -86,7 +87,7 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, st
         f"vrst_source rst_ext 0 pwl(0 {{vdd}} 10n {{vdd}} 11n 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
         "rrst rst_ext rst_n 1k",
         f".ic v(vin)={vin} v(cell)={vin}",
-        turn_off_counter(gate, packets),
+        turn_off_counter(gate, packets, stop_delay),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -116,7 +117,10 @@ def check_names(path, vectors):
 def packet_figures(columns, packets):
     """Peak current and current at MP turn-off of the first packets, at least as many as asked for."""
     time = columns["time"]
+    # The co-simulated sequencer may start a packet before the reset edge at 10 ns, and the
+    # reset ends it, so only packets that start after RST_N is released are measured.
     starts = crossings(time, columns["mn_on"], LOGIC_THRESHOLD)
+    starts = starts[starts > RELEASE]
     if len(starts) < packets:
         raise MeasurementError(f"{len(starts)} packets, expected {packets}")
     starts = starts[:packets]
@@ -137,11 +141,11 @@ def packet_figures(columns, packets):
 
 
 def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, gate=GATE,
-                step=STEP, probes=(), columns=None):
+                step=STEP, probes=(), columns=None, stop_delay=STOP_DELAY):
     """Run one deck and measure its first packets.
 
     probes are extra vectors to save, and columns, when given, is a dict that receives every
-    column read back, named by vector.
+    column read back, named by vector. The run ends stop_delay after the last turn-off.
     """
     netlist = spice.environment("SIGNOFF_NETLIST")
     output = os.path.join(folder, "packets.txt")
@@ -149,7 +153,7 @@ def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, g
     for path in (output, kept):
         if os.path.exists(path):
             os.remove(path)
-    deck = packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step, probes)
+    deck = packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step, probes, stop_delay)
     spice.run(deck, folder, name)
     vectors = ["i(lcoil)", "v(xh.mn_on)", gate, *probes]
     check_names(output, vectors)

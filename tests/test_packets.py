@@ -27,6 +27,14 @@ def test_peak_and_turn_off_current_of_each_packet():
     assert figures["ioff_ma"] == pytest.approx([0.3, -0.1], abs=0.05)
 
 
+def test_packet_before_the_reset_is_not_measured():
+    columns = two_packets()
+    columns["mn_on"][(columns["time"] > 1e-9) & (columns["time"] < 12e-9)] = 1.8
+    figures = packet_figures(columns, 2)
+    assert figures["ipk_ma"] == pytest.approx([5.0, 4.5], abs=0.02)
+    assert figures["starts"][0] == pytest.approx(0.5e-6, abs=2e-9)
+
+
 def test_missing_packet_fails():
     with pytest.raises(MeasurementError):
         packet_figures(two_packets(second=False), 2)
