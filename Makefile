@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim clean
 
 all: rtl layout
 
@@ -14,7 +14,7 @@ rtl: build/rtl/sequencer.so
 # The sequencer runs in ngspice through Verilator, whose d_cosim shim calls the model in the
 # simulator's own thread. --x-initial-edge gives the reset edge at time zero that Icarus sees as
 # X to 0. vlnggen stops before its link step here, so the shared library is linked below.
-build/rtl/sequencer.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
+build/rtl/sequencer.so: rtl/sequencer.sv rtl/packet_counter.sv rtl/sequencer_cosim.sv
 	rm -rf build/rtl/verilator
 	mkdir -p build/rtl/verilator
 	cd build/rtl/verilator && ngspice -b vlnggen -- --x-initial-edge --top-module sequencer_cosim \
@@ -99,6 +99,15 @@ ZCD_YIELD_JOBS ?= 2
 zcd_yield: setup rtl extract
 	signoff sim signoff/harvester.toml zcd --corner fast_hot --samples 200 -j $(ZCD_YIELD_JOBS) --out build/zcd_yield
 	$(PYTHON) -m harvester.trim build/zcd_yield/spec/values.csv signoff/harvester.limits.toml zero_current 200
+
+# production trim of 30 mismatch samples at each process corner from LX alone, then each part's
+# codes at 0 C and 1.60 V and at 70 C and 1.95 V; shares inside the windows at the end
+PRODUCTION_JOBS ?= 2
+production_trim: setup rtl extract
+	signoff sim signoff/production/production.toml production --corner tt,slow_cold,fast_hot --samples 30 \
+	  -j $(PRODUCTION_JOBS) --out build/production > build/production.log 2>&1; grep -E "^row" build/production.log
+	$(PYTHON) -m harvester.production build/production/spec/values.csv signoff/production/production.toml \
+	  tt slow_cold fast_hot
 
 sequencer:
 	sh benches/sequencer/run.sh

@@ -21,9 +21,10 @@ xin_zero zero VSS VSS VBAT VBAT zero_l sky130_fd_sc_hd__buf_2
 xin_en EN VSS VSS VBAT VBAT en_l sky130_fd_sc_hd__buf_2
 xin_rst RST_N VSS VSS VBAT VBAT rst_l sky130_fd_sc_hd__buf_2
 
-* sequencer
+* sequencer and packet counter
 ain [fire_l done_l zero_l en_l rst_l] [fire_d done_d zero_d en_d rst_d] logic_in
-aseq [fire_d done_d zero_d en_d rst_d] [mn_on_d mp_on_d start_d zcd_en_d zcd_arm_d damp_d] sequencer_cosim
+aseq [fire_d done_d zero_d en_d rst_d] [count15_d count14_d count13_d count12_d count11_d count10_d count9_d count8_d count7_d count6_d count5_d count4_d count3_d count2_d count1_d count0_d
++ mn_on_d mp_on_d start_d zcd_en_d zcd_arm_d damp_d] sequencer_cosim
 aout [mn_on_d mp_on_d start_d zcd_en_d zcd_arm_d damp_d] [mn_on mp_on start zcd_en zcd_arm damp] logic_out
 .model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n)

@@ -24,6 +24,7 @@ module sequencer_model (
   bit armed = 1'b1;
   int on_times = 0;
   int holdoff_entries = 0;
+  logic [15:0] finished_packets = 16'd0;
   logic done_last = 1'b0;
   logic zero_last = 1'b0;
 
@@ -32,6 +33,7 @@ module sequencer_model (
       state = IDLE;
       armed = 1'b1;
       on_times = 0;
+      finished_packets = 16'd0;
     end else begin
       if (fire === 1'b0) armed = 1'b1;
 
@@ -39,6 +41,7 @@ module sequencer_model (
         ENERGIZE: if (done && !done_last) state = DRAIN;
         DRAIN:
         if (zero && !zero_last) begin
+          finished_packets++;
           if (fire) begin
             state = HOLDOFF;
             on_times = 0;
