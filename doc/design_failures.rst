@@ -479,3 +479,31 @@ MN above 1.95 V for the whole drain at fast_hot
    which is the specification's battery range and lies 1.4% above the 0 to 1.95 V range in
    which the kit's models of the 1.8 V devices are stated valid (SkyWater SKY130 PDK
    documentation, device details, 1.8V NMOS FET).
+
+Loss model and production trim
+------------------------------
+
+Energize time of 1.12 us in the first model run
+   Cause: the co-simulated sequencer starts a packet in the 10 ns before the reset edge of the
+   packet decks, and the reset ends it. The model bench took that packet's start as the packet's
+   own, so tE read 1123 ns instead of 623 ns (tt). The same slip made the second packet's peak
+   in the detector bench's pair the larger of both packets' peaks. Neither figure is judged by a
+   row.
+   Fix: the packet benches measure only packets that start after RST_N is released, and a test
+   plants the early packet.
+
+Sequencer library rebuilt under a running bench
+   Cause: the co-simulation wrapper grew from 6 to 22 outputs (the packet counter), and the
+   shared library was rebuilt while the model bench ran. The converter's instance still listed 6
+   output nodes, which d_cosim fills from the top bit down, so MN's command carried a count bit
+   and no packet started (model bench, tt, "0 packets, expected 1").
+   Fix: the converter lists the 16 count nodes ahead of the switch commands.
+
+Residual current from the width of the body-diode pulse
+   Cause: the first production procedure read the current left at MP's turn-off from the width
+   of LX's pulse above VBAT + 0.3 V. The damping switch closes as the drain ends, and its 2.9 kohm
+   takes that current with LX well below the diode's clamp, so a part with 0.49 mA left showed no
+   pulse at all (production bench, tt, detector code 6).
+   Fix: the procedure integrates LX minus VIN from MP's turn-off until the current has decayed.
+   The inductor's voltage integrates to L times its starting current whichever path carries it,
+   so the estimate holds for both signs, within 0.001 mA of the simulated current at tt.
