@@ -95,7 +95,7 @@ def switch_resistances(folder, header_text, netlist):
         "let rmn = v(lxn) / 5m", "let rmp = (v(lxp) - v(vbat)) / 5m",
         "echo \"rmn_ohm = $&rmn\"", "echo \"rmp_ohm = $&rmp\"",
         ".endc", ".end", ""])
-    spice.run(text, folder, "switches")
+    spice.run(text, folder, "switches", transient=False)
     with open(os.path.join(folder, "switches.log")) as handle:
         return spice_echoes(handle.read(), ("rmn_ohm", "rmp_ohm"))
 

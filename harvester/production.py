@@ -103,8 +103,12 @@ def nearest(trials, target):
     return min(trials, key=lambda code: (abs(trials[code] - target), code))
 
 
-def ontime_code(measure):
-    """Code whose estimated peak lies nearest 5 mA: the start, its prediction, then a neighbour."""
+def search(measure, start, step, target):
+    """Code whose figure lies nearest target, for a figure that moves by about step a code.
+
+    The start and its prediction are measured, then codes one at a time from the nearer of the
+    two toward the target, until the target is passed or the range ends. Returns (code, trials).
+    """
     trials = {}
 
     def figure(code):
@@ -112,31 +116,24 @@ def ontime_code(measure):
             trials[code] = measure(code)
         return trials[code]
 
-    code = ONTIME_START
-    predicted = clamp(code + round((PEAK_TARGET_MA - figure(code)) / ONTIME_STEP_MA))
-    figure(predicted)
-    best = nearest(trials, PEAK_TARGET_MA)
-    side = 1 if trials[best] < PEAK_TARGET_MA else -1
-    figure(clamp(best + side))
-    return nearest(trials, PEAK_TARGET_MA), trials
+    figure(clamp(start + round((target - figure(start)) / step)))
+    code = nearest(trials, target)
+    direction = 1 if (target - trials[code]) / step > 0 else -1
+    while 0 <= code + direction < CODES:
+        code += direction
+        if (target - figure(code)) / step * direction <= 0:
+            break
+    return nearest(trials, target), trials
+
+
+def ontime_code(measure):
+    """On-time code whose estimated peak lies nearest 5 mA."""
+    return search(measure, ONTIME_START, ONTIME_STEP_MA, PEAK_TARGET_MA)
 
 
 def detector_code(measure):
-    """Code whose estimated residual current lies nearest +0.2 mA: the start, its prediction, then a neighbour."""
-    trials = {}
-
-    def figure(code):
-        if code not in trials:
-            trials[code] = measure(code)
-        return trials[code]
-
-    code = DETECTOR_START
-    predicted = clamp(code + round((RESIDUAL_TARGET_MA - figure(code)) / DETECTOR_STEP_MA))
-    figure(predicted)
-    best = nearest(trials, RESIDUAL_TARGET_MA)
-    side = -1 if trials[best] < RESIDUAL_TARGET_MA else 1
-    figure(clamp(best + side))
-    return nearest(trials, RESIDUAL_TARGET_MA), trials
+    """Detector code whose estimated residual current lies nearest +0.2 mA."""
+    return search(measure, DETECTOR_START, DETECTOR_STEP_MA, RESIDUAL_TARGET_MA)
 
 
 def shares(values_path, limits, corners):

@@ -92,13 +92,15 @@ def progress(message):
     sys.stderr.flush()
 
 
-def run(deck_text, folder, name):
+def run(deck_text, folder, name, transient=True):
     """Run one deck in ngspice, keeping its log beside it; any error fails.
 
     Every file that the deck writes is removed first, so a run that dies early leaves no
-    earlier run's vectors behind to be read as its own.
+    earlier run's vectors behind to be read as its own. A transient deck has its step scaled,
+    and a deck of operating points alone has none to scale.
     """
-    deck_text = scale_steps(deck_text, step_scale())
+    if transient:
+        deck_text = scale_steps(deck_text, step_scale())
     for output in outputs(deck_text):
         path = os.path.join(folder, output)
         if os.path.exists(path):

@@ -80,26 +80,42 @@ def test_packet_without_lx_low_fails():
         production.observe(columns)
 
 
-def linear(at_code, value_at, step, floor=None):
+def linear(at_code, value_at, step):
     def measure(code):
-        value = value_at + step * (code - at_code)
-        return max(value, floor) if floor is not None else value
+        return value_at + step * (code - at_code)
     return measure
 
 
 @pytest.mark.parametrize("centre", [2, 6, 13])
-def test_ontime_code_finds_the_nearest(centre):
-    code, trials = production.ontime_code(linear(centre, 5.0, 0.24))
+@pytest.mark.parametrize("step", [0.24, 0.155, 0.4])
+def test_ontime_code_finds_the_nearest(centre, step):
+    code, trials = production.ontime_code(linear(centre, 5.0, step))
     assert code == centre
-    assert len(trials) <= 4
+    assert len(trials) <= 8
 
 
 @pytest.mark.parametrize("centre", [2, 8, 13])
-def test_detector_code_finds_the_nearest(centre):
-    # a higher code opens MP later, with 0.16 mA less
-    code, trials = production.detector_code(linear(centre, 0.2, -0.16))
+@pytest.mark.parametrize("step", [-0.16, -0.1, -0.3])
+def test_detector_code_finds_the_nearest(centre, step):
+    # a higher code opens MP later and leaves less current
+    code, trials = production.detector_code(linear(centre, 0.2, step))
     assert code == centre
-    assert len(trials) <= 4
+    assert len(trials) <= 8
+
+
+def test_search_stops_at_the_end_of_the_range():
+    # a part whose peak stays below 5 mA at the top code
+    code, trials = production.ontime_code(linear(20, 5.0, 0.155))
+    assert code == 15
+    assert 15 in trials
+
+
+def test_search_between_two_codes_keeps_the_nearer():
+    def measure(code):
+        return 4.0 + 0.3 * code
+    code, _ = production.ontime_code(measure)
+    # codes 3 and 4 give 4.9 and 5.2 mA
+    assert code == 3
 
 
 def write_values(path, lines):
