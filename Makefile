@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim noise flow clean
 
 all: rtl layout
 
@@ -111,6 +111,12 @@ production_trim: setup rtl extract
 
 sequencer:
 	sh benches/sequencer/run.sh
+
+noise:
+	sh benches/noise/run.sh
+
+flow:
+	sh flow/bench.sh
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -138,6 +138,9 @@ from run to run.
 | bias | circuits/bias.sp | weak-inversion beta multiplier with start-up, 50 nA references |
 | harvester | circuits/harvester.sp | top level, with the sequencer as a d_cosim instance behind kit buffers |
 | sequencer | rtl/sequencer.sv | event-driven packet sequencer with a holdoff of up to three on-times, no free-running clock |
+| serial port | rtl/serial_port.sv | 24-bit frames that write the trims and EN and read or clear the packet count |
+| packet counter | rtl/packet_counter.sv | 16-bit count of finished packets, with a Gray-coded copy for the port |
+| logic top | rtl/harvester_logic.sv | the port, the counter and the sequencer; taken through the OpenROAD flow by flow/ |
 
 ![Power stage layout](doc/power_stage_layout.png)
 
@@ -154,21 +157,23 @@ The two layout plots are drawn from the GDS that `make layout` writes, by tools/
 | VIN | input | cell and input capacitor, 0.3 to 0.5 V |
 | LX | inout | switching node to the inductor |
 | VREF | input | regulation target, 0.40 V |
-| EN | input | enables packets; a packet in flight completes |
-| RST_N | input | resets the sequencer, opens both switches and closes the damping switch |
-| TON_TRIM[3:0] | input | on-time trim, 5% of CT at code 6 a step; the typical process trims to code 6 |
-| ZCD_TRIM[3:0] | input | detector offset trim, about 0.15 mA at MP turn-off a step, code 8 at mid-scale |
+| RST_N | input | resets the logic, opens both switches and closes the damping switch |
+| SCLK, SDI, CS_N | input | serial port, mode 0, at most 10 MHz |
+| SDO | output | serial port data |
 
 RST_N must be held low for 200 us after VBAT reaches 1.6 V, so that the bias, the on-time
-amplifier and its threshold have settled before the first packet. Trim codes are static while
-packets run.
+amplifier and its threshold have settled before the first packet. The register map and the
+frame are in the datasheet (doc/datasheet.rst). The register's trims and EN are static while
+packets run, so the analog benches drive those nets of circuits/harvester.sp as static inputs,
+and only the sequencer and the packet counter are co-simulated.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
 ngspice 45 with d_cosim and its vlnggen script, Verilator and a C++ compiler (the sequencer in
-ngspice), Icarus Verilog (the sequencer's own benches), Magic, netgen and KLayout (called by
-signoff), and the SKY130 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
+ngspice), Icarus Verilog (the logic's own benches), Yosys, OpenROAD and OpenROAD-flow-scripts
+under `$FLOW_HOME` (the logic's flow), Magic, netgen and KLayout (called by signoff), and the
+SKY130 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 item is on the pending list (signoff/pending).
 
 | command | what it does |
@@ -179,6 +184,9 @@ item is on the pending list (signoff/pending).
 | `make step_check`, `make fine_harvest` | each command bench at its step and at half of it, and the harvest at a 2 ns cap at every corner |
 | `make ontime_step`, `make crossings` | the harvest with the on-time code one step off, and each block's shortest bench at the crossings of the ranges |
 | `make zcd_yield` | 200 detector samples at fast_hot and the share that cannot be trimmed into the window |
+| `make production_trim` | the production trim of 30 mismatch samples at each process corner, from LX alone, and each part's codes at both ends of temperature and supply |
+| `make noise` | input-referred noise estimates of both comparators from .noise, schematic, at the three corners |
+| `make flow` | the logic through the stock OpenROAD flow, its slack at slow and fast, and the gate-level bench |
 | `make sequencer` | the sequencer's self-checking bench and reset test in Icarus |
 | `make plots`, `make tables` | the figures in doc/ and the device tables in tables/ |
 
@@ -189,11 +197,12 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the top level |
-| rtl/ | the sequencer and its co-simulation wrapper |
+| rtl/ | the sequencer, the serial port, the packet counter, the logic top and the co-simulation wrapper |
+| flow/ | the stock OpenROAD flow's configuration, constraints and bench script |
 | layout/ | gdstk scripts of the drawn blocks |
 | tools/ | finger merging of extracted netlists, the step comparison and the plot scripts |
 | benches/ | ngspice decks run by signoff, the block benches (blocks/) and the sequencer benches |
-| harvester/ | the measurements and trim searches that the benches use |
+| harvester/ | the measurements and trim searches that the benches use, the loss model and the production trim |
 | tables/ | gm/ID, current density, gain and inverter delay tables, with their generator |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, and the planted faults (faults/) |
