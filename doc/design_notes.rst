@@ -287,3 +287,39 @@ on-time trim runs out for a third of the parts at fast_hot (Design failures, tri
 by mismatch). The run before the detector change (first stage at 48 times the reference, 23
 early-trip units, 2 ns step cap) also found 0 of 200 outside, with an untrimmed sigma of
 0.42 mA and two samples at detector code 15.
+
+Loss model
+----------
+
+The model (harvester/model.py) follows the study's split of a packet's losses into conduction,
+gate drive, control and quiescent parts (sections III.B and III.C). The model bench takes every
+parameter from block runs at the corner, each through the corner's header and netlist, and
+compares the model with the whole converter at 50 uW with the same codes. The fixed packet
+keeps the first three parts the same at every cell power, so only the quiescent part, the idle
+current over the packet period, moves the efficiency with the light.
+
+The model reads 0.9 to 2.3 points above the transistors (model bench, tt, slow_cold and
+fast_hot). The parts it leaves out are the body diodes' conduction through the dead times, the
+LX capacitance's energy lost to the damping switch after each drain, and the logic's own charge.
+Run at half of every step (SPICE_STEP_SCALE=0.5, signoff sim of the model bench at tt and
+fast_hot, 2026-12-22, compared by tools/step_check.py against the runs at the full step), the
+difference moved from 1.10 to 1.04 points at tt and from 2.34 to 2.32 points at fast_hot, and
+the transistors' efficiency by at most 0.01 points. slow_cold was not run at half the step.
+
+Production trim
+---------------
+
+A tester cannot see the inductor current, so the production procedure (harvester/production.py,
+described in the datasheet) trims from LX and the pins at 27 C and 1.80 V. The peak current
+comes from the time LX sits low and the mean VIN over it, and the current left at MP's
+turn-off from the volt-seconds of LX above VIN afterwards, which equal L times that current
+whichever path then carries it. Each search starts at the mid-scale code, steps by the
+predicted number of codes, then walks one code at a time until the target is passed.
+
+``make production_trim`` ran on 2026-12-22 (30 mismatch samples at each process corner,
+extracted power stage and detector front end, PRODUCTION_JOBS=5). 89 of 90 parts stayed inside
+both windows at 0 C and 1.60 V and at 70 C and 1.95 V. The one miss is the on-time range used
+up at the ss process (Design failures, trim range used up by mismatch). Twelve of the ff parts
+trim to on-time code 15, as many as the zcd bench's prediction finds, and five of the ss parts
+to code 0, against three there. The procedure's estimates lay within 0.013 mA of the simulated
+currents.
