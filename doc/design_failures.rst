@@ -507,3 +507,22 @@ Residual current from the width of the body-diode pulse
    Fix: the procedure integrates LX minus VIN from MP's turn-off until the current has decayed.
    The inductor's voltage integrates to L times its starting current whichever path carries it,
    so the estimate holds for both signs, within 0.001 mA of the simulated current at tt.
+
+Spurious packet on the routed logic
+   Cause: zero moved the sequencer from drain to holdoff through two flip-flops that switched
+   about 0.8 ns apart on the routed netlist. With fire high and the sequencer armed again during
+   the drain, the decoded idle went high in that gap and started a packet (flow bench,
+   gate-level runs, 437 failures at each corner). The RTL bench could not see it. Gating the
+   start with ZERO would have relied on the detector's reset being slower than that gap.
+   Fix: busy (a packet or a holdoff) is a parity of flip-flops of its own, which the change at
+   zero does not touch. A directed case, fire falling and rising again within the drain, covers
+   it in the logic bench, and the old netlist fails it with 447 failures.
+
+Switch commands 0.6 ns late at the slow corner
+   Cause: each command was an event flip-flop, an XOR state decode, an OR and an inverter, and
+   zero drove a clock tree because the packet counter's flip-flops hung on it. start took
+   2.63 ns from done at ss_100C_1v60 with the 5% derate, against 2 ns.
+   Fix: go, done and zero toggle one flip-flop each in turn, and energize, drain and packet are
+   XORs of two of them, so every command is at most two gates after an event flip-flop. The
+   counter is clocked by the end of the drain through a gate of its own. The worst command
+   arrives in 1.89 ns (flow bench, slow).

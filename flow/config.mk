@@ -26,12 +26,12 @@ export PLACE_DENSITY = 0.75
 export OR_SEED = 7
 
 # clock trees
-# Only the serial clocks and zero, which also clocks the packet counter, get a tree. Each
-# level of a tree costs the 2 ns event budget about 0.25 ns at the slow corner, and the few
-# flip-flops of the other events need no balancing. The resizer stops with ODB-0445 after
+# Only the serial clocks and the packet counter's clock get a tree. Each level of a tree on
+# an event would cost the 2 ns budget about 0.25 ns at the slow corner, and the few
+# flip-flops of each event need no balancing. The resizer stops with ODB-0445 after
 # the tree is built when clock nets get a non-default rule, so the tree is built without one.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none \
-  -clk_nets "sclk cs_n zero"
+  -clk_nets "sclk cs_n counter.drain_live"
 
 # The ports are not buffered, because a buffer costs each switch command about 0.2 ns and
 # the loads are a few femtofarads.

@@ -16,6 +16,11 @@ create_clock -name zero -period 100 [get_ports zero]
 create_clock -name go -period 100 \
   [get_pins -of_objects [get_nets core.go] -filter "direction == output"]
 
+# packet counter
+# The counter is clocked by the fall of the drain, through a gate of its own.
+create_clock -name packets -period 100 \
+  [get_pins -of_objects [get_nets counter.drain_live] -filter "direction == output"]
+
 # environment
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.005 [all_outputs]
@@ -48,8 +53,8 @@ set_false_path -from [get_clocks cs_n] -to [get_clocks {fire done zero go}]
 # packet count into the sclk domain
 # The Gray-coded count moves one bit per packet, and a bound far below the sclk period keeps
 # the synchronizer from seeing two steps at once.
-set_max_delay 10 -ignore_clock_latency -from [get_clocks zero] -to [get_clocks sclk]
-set_false_path -hold -from [get_clocks zero] -to [get_clocks sclk]
+set_max_delay 10 -ignore_clock_latency -from [get_clocks packets] -to [get_clocks sclk]
+set_false_path -hold -from [get_clocks packets] -to [get_clocks sclk]
 
 # event crossings
 # State set by one event is sampled by another. These paths are bounded by 5 ns, inside the

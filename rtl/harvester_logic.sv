@@ -50,7 +50,6 @@ module harvester_logic (
 
   // mp_on is the drain state
   packet_counter counter (
-      .zero      (zero),
       .drain     (mp_on),
       .rst_n     (rst_n),
       .count     (count),

@@ -2,7 +2,8 @@
 
 // Every state bit is the exclusive OR of flip-flops that each have exactly one event as
 // their clock, so no free-running clock is needed and no event can be lost to a missing
-// clock edge.
+// clock edge. An event toggles at most one flip-flop of each state, so a state changes
+// without a glitch.
 module sequencer (
     input  logic fire,
     input  logic done,
@@ -19,56 +20,73 @@ module sequencer (
 
   localparam logic [1:0] LAST_ON_TIME = 2'd2;
 
-  logic energize_set, energize_clear;
-  logic drain_set, drain_clear;
-  logic holdoff_set, holdoff_end_done, holdoff_end_fire;
+  logic packet_set, energize_end, packet_end;
+  logic holdoff_set, holdoff_end_go, holdoff_end_fire, count_end;
+  logic busy_end_zero, busy_end_done;
   logic fire_arm_set, fire_arm_clear;
-  logic holdoff_arm_set, holdoff_arm_clear;
-  logic [1:0] done_count, entry_count;
-
-  logic energize, drain, holdoff, idle, armed, go;
   logic [1:0] on_times;
 
-  assign energize = energize_set ^ energize_clear;
-  assign drain    = drain_set ^ drain_clear;
-  assign holdoff  = holdoff_set ^ holdoff_end_done ^ holdoff_end_fire;
-  assign idle     = ~(energize | drain | holdoff);
-  assign armed    = (fire_arm_set ^ fire_arm_clear) | (holdoff_arm_set ^ holdoff_arm_clear);
-  assign go       = rst_n & idle & armed & fire & en & ~done;
+  // The switch commands must follow done and zero within 2 ns at the slow corner, which
+  // leaves room for two gates after an event flip-flop. These nets are kept through
+  // synthesis so that start is a single gate after them.
+  (* keep *) logic energize, holdoff_entered, holdoff_cleared, holdoff_live;
 
-  // on-times timed so far in this holdoff
-  // The count is cleared without a second clock on its flip-flops: the zero event takes a
-  // copy of the running count at entry, and the difference is the count.
-  assign on_times = done_count - entry_count;
+  logic drain, packet, holdoff, busy, armed, go;
+
+  // states
+  // go, done and zero toggle one flip-flop each, in turn, so each of energize, drain and
+  // packet (energize or drain) is the exclusive OR of two of them
+  assign energize = packet_set ^ energize_end;
+  assign drain    = energize_end ^ packet_end;
+  assign packet   = packet_set ^ packet_end;
+
+  // holdoff
+  // zero enters it, and fire ends it. The on-time count ends it with count_end, which holds
+  // until a done in the next packet, so the entry is cleared at the next start while
+  // count_end still masks it.
+  assign holdoff_cleared = holdoff_end_go ^ holdoff_end_fire;
+  assign holdoff_entered = holdoff_set ^ holdoff_cleared;
+  assign holdoff         = holdoff_entered & ~count_end;
+
+  // packet start
+  // busy is a packet or a holdoff, kept as a parity of its own rather than decoded from the
+  // states: zero moves the drain into the holdoff through two flip-flops that switch about
+  // 1 ns apart, and a decoded idle would start a packet in that gap.
+  assign busy  = packet_set ^ busy_end_zero ^ holdoff_end_fire ^ busy_end_done;
+  assign armed = (fire_arm_set ^ fire_arm_clear) | count_end;
+  assign go    = rst_n & ~busy & armed & fire & en & ~done;
 
   // packet start, which takes the arming
   always_ff @(posedge go or negedge rst_n)
     if (!rst_n) begin
-      energize_set      <= 1'b0;
-      fire_arm_clear    <= 1'b0;
-      holdoff_arm_clear <= 1'b0;
+      packet_set     <= 1'b0;
+      holdoff_end_go <= 1'b0;
+      fire_arm_clear <= 1'b0;
     end else begin
-      energize_set      <= ~energize_clear;
-      fire_arm_clear    <= fire_arm_set;
-      holdoff_arm_clear <= holdoff_arm_set;
+      packet_set     <= ~packet_set;
+      holdoff_end_go <= holdoff_set ^ holdoff_end_fire;
+      fire_arm_clear <= fire_arm_set;
     end
 
   // end of an on-time
+  // A done in the packet clears the on-time count ahead of the next holdoff. It is tested
+  // on packet rather than energize, so that the energize net drives only mn_on and start.
   always_ff @(posedge done or negedge rst_n)
     if (!rst_n) begin
-      energize_clear   <= 1'b0;
-      drain_set        <= 1'b0;
-      holdoff_end_done <= 1'b0;
-      holdoff_arm_set  <= 1'b0;
-      done_count       <= 2'd0;
+      energize_end  <= 1'b0;
+      count_end     <= 1'b0;
+      busy_end_done <= 1'b0;
+      on_times      <= 2'd0;
     end else begin
-      energize_clear <= energize_set;
-      if (energize) drain_set <= ~drain_clear;
-      if (holdoff) begin
-        done_count <= done_count + 2'd1;
+      energize_end <= packet_set;
+      if (packet) begin
+        count_end <= 1'b0;
+        on_times  <= 2'd0;
+      end else if (holdoff) begin
+        on_times <= on_times + 2'd1;
         if (on_times == LAST_ON_TIME) begin
-          holdoff_end_done <= holdoff_set ^ holdoff_end_fire;
-          holdoff_arm_set  <= ~holdoff_arm_clear;
+          count_end     <= 1'b1;
+          busy_end_done <= ~busy_end_done;
         end
       end
     end
@@ -76,14 +94,14 @@ module sequencer (
   // inductor current at zero
   always_ff @(posedge zero or negedge rst_n)
     if (!rst_n) begin
-      drain_clear <= 1'b0;
-      holdoff_set <= 1'b0;
-      entry_count <= 2'd0;
+      packet_end    <= 1'b0;
+      holdoff_set   <= 1'b0;
+      busy_end_zero <= 1'b0;
     end else begin
-      drain_clear <= drain_set;
-      if (drain && fire) begin
-        holdoff_set <= ~(holdoff_end_done ^ holdoff_end_fire);
-        entry_count <= done_count;
+      packet_end <= energize_end;
+      if (drain) begin
+        if (fire) holdoff_set <= ~holdoff_cleared;
+        else busy_end_zero <= ~busy_end_zero;
       end
     end
 
@@ -94,16 +112,18 @@ module sequencer (
       holdoff_end_fire <= 1'b0;
     end else begin
       fire_arm_set <= ~fire_arm_clear;
-      if (holdoff) holdoff_end_fire <= holdoff_set ^ holdoff_end_done;
+      if (holdoff) holdoff_end_fire <= ~holdoff_end_fire;
     end
 
   // START is dropped while DONE is high in the holdoff, which resets the one-shot for its
   // next on-time. DONE rises only once while START stays high.
+  assign holdoff_live = ~(count_end | done);
+
   assign mn_on   = energize;
   assign mp_on   = drain;
-  assign start   = energize | (holdoff & ~done);
-  assign zcd_en  = energize | drain;
+  assign start   = energize | (holdoff_entered & holdoff_live);
+  assign zcd_en  = packet;
   assign zcd_arm = drain;
-  assign damp    = ~(energize | drain);
+  assign damp    = ~packet;
 
 endmodule

@@ -25,7 +25,6 @@ module sequencer_cosim (
   );
 
   packet_counter counter (
-      .zero      (inputs[2]),
       .drain     (outputs[4]),
       .rst_n     (inputs[0]),
       .count     (outputs[21:6]),

@@ -524,6 +524,22 @@ module sequencer_tb;
     settle();
     expect_count("packets with fire glitching", packets - packets_before, 1);
 
+    // fire falling and rising again in the drain, so zero enters the holdoff armed
+    packets_before = packets;
+    set_fire(1'b1);
+    wait (zcd_arm);
+    set_fire(1'b0);
+    set_fire(1'b1);
+    wait (!zcd_arm);
+    expect_state("holdoff entered armed", HOLDOFF);
+    expect_count("packets into a holdoff entered armed", packets - packets_before, 1);
+    wait (done);
+    wait (!done);
+    set_fire(1'b0);
+    expect_state("holdoff entered armed, ended by fire", IDLE);
+    settle();
+    expect_count("packets after a holdoff entered armed", packets - packets_before, 1);
+
     // rst_n in energize, then released with fire still high
     packets_before = packets;
     set_fire(1'b1);
