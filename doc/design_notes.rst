@@ -323,3 +323,25 @@ up at the ss process (Design failures, trim range used up by mismatch). Twelve o
 trim to on-time code 15, as many as the zcd bench's prediction finds, and five of the ss parts
 to code 0, against three there. The procedure's estimates lay within 0.013 mA of the simulated
 currents.
+
+Logic
+-----
+
+The sequencer keeps each state as the exclusive OR of flip-flops clocked by single events. go,
+done and zero toggle one flip-flop each in turn, so energize, drain and packet (either of them)
+are each the XOR of two flip-flops, and every switch command is at most two gates after an
+event flip-flop. zcd_en and damp follow packet, so they do not move when done ends the
+energize phase. busy, a packet or a holdoff, is a parity of flip-flops of its own, so the change
+from drain to holdoff never passes through idle, and no decoded state can start a packet. The
+on-time count of a holdoff is cleared by the done that ends the packet's energize phase.
+
+The packet counter is clocked by the end of the drain, through a gate with RST_N, so zero
+drives only the sequencer's three flip-flops and no clock tree. The serial port reads a
+Gray-coded copy of the count through two flip-flops on SCLK.
+
+The flow (flow/) runs the stock OpenROAD flow on the logic top at the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. Every event is a clock, so that
+the 2 ns bound from done and zero to the switch commands is timed through the event
+flip-flops, and paths between events are bounded by 5 ns with no hold check, because the
+events share no time base. fire falling within 5 ns of done rising remains a race that no
+timing check covers, as does the width of the self-timed go pulse.

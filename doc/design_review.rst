@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 requirements and the plan alone. Each finding below was shown with a failing case. Findings 1 to 6
-came from that review, findings 7 to 10 from a second reading of the plan, and finding 11 from the
-first simulation of the whole converter. The plan carries every fix, and no requirement was eased.
+came from that review, findings 7 to 10 from a second reading of the plan, finding 11 from the
+first simulation of the whole converter, and findings 12 and 13 from the logic's first pass
+through the flow. The plan carries every fix, and no requirement was eased.
 
 Severity is high where the converter stops working or a locked row fails at typical, and medium
 where a row fails at a corner or for a share of parts.
@@ -216,3 +217,18 @@ that review.
      - EN is held through the holdoff and each sample runs at its own on-time code, found
        once and held.
      - zero_current at slow_cold, 30 samples.
+   * - 12
+     - On the routed logic, zero moved the sequencer from drain to holdoff through two
+       flip-flops 0.8 ns apart. With fire high and the sequencer armed again during the drain,
+       the decoded idle glitched and started a packet.
+     - high
+     - busy is kept in flip-flops of its own, which the change at zero does not touch.
+     - Row gate_level (logic bench on the routed netlist with SDF, slow and fast), and a
+       directed case in the logic bench with fire falling and rising within the drain.
+   * - 13
+     - The switch commands took up to 2.63 ns from done and zero at the slow corner, against
+       the 2 ns that the detector's decision delay budget leaves.
+     - medium
+     - Every command is at most two gates after an event flip-flop, and zero drives no clock
+       tree.
+     - Rows flow_setup_slow and flow_setup_fast.
