@@ -41,8 +41,7 @@ def main():
     for code, value in sorted(residuals.items()):
         true = seen[("detector", code)]["ioff_ma"][0]
         print(f"trial detector code {code}: estimate {value:.4f} mA, current {true:.4f} mA")
-        if value > 0:
-            print(f"residual_estimate_error_ma = {value - true:.4g}")
+        print(f"residual_estimate_error_ma = {value - true:.4g}")
     print(f"ton_code = {ton_code}")
     print(f"zcd_code = {zcd_code}")
 
