@@ -132,10 +132,11 @@ test: setup rtl extract pytest signoff
 tables:
 	$(PYTHON) tables/device_tables.py
 
-# figures of the datasheet, from the last harvest run at typical
+# figures of the datasheet, from the last whole signoff run of the converter's configuration
 plots:
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) tools/plot_harvest.py build/signoff/harvester.sim.harvest/spec/harvest/tt doc/harvest_tt.png
+	$(PYTHON) tools/plot_harvest.py build/signoff/harvester/spec/harvest/tt doc/harvest_tt.png
+	$(PYTHON) tools/plot_datasheet.py build/signoff/harvester/spec doc
 	for gds in $(LAYOUTS); do $(PYTHON_EXE) tools/plot_layout.py $$gds doc/$$(basename $$gds .gds)_layout.png; done
 
 clean:
