@@ -4,13 +4,54 @@ Photovoltaic harvesting boost converter
 The converter charges a 1.6 to 1.95 V battery from a single on-chip N-well photovoltaic cell at
 0.3 to 0.5 V. It transfers energy in packets of fixed 5 mA peak inductor current through an
 external 47 uH inductor and regulates the cell near a 0.40 V target by starting one packet each
-time the cell voltage rises above it. At 50 uW the packet rate is about 63 kHz.
+time the cell voltage rises above it. The packet rate follows the cell power (about 63 kHz at
+50 uW) while the loss of each packet stays the same, so the efficiency holds across cell power
+until the idle current takes over at a few microwatts. A serial port sets the trims and the
+enable, and reads a packet counter that meters the harvested energy.
 
-Every figure below comes from ngspice with the SKY130 models and the sequencer co-simulated
-through Verilator, in the whole ``signoff run`` of the project's configurations on a clean clone
-(2026-12-22). The power stage and the detector front end are simulated from their extracted
-layout (capacitance only) wherever a bench contains them, and every other block from its
-schematic with estimated wire loads. Each figure names the bench and corner that made it.
+Every transistor-level figure below comes from ngspice with the SKY130 models and the logic
+co-simulated through Verilator, in the whole ``signoff run`` of the project's configurations
+on a clean clone (2026-12-23). The source column says what was simulated. E means that the
+power stage and the detector front end come from their extracted layout (capacitance only) and
+every other block from its schematic with estimated wire loads, S means schematic alone, M
+means the loss model (harvester/model.py) with its parameters from block runs at the same
+corner, and RTL means the logic in Icarus.
+
+Operation
+---------
+
+A packet runs through four states of the sequencer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Switches
+     - Ends
+   * - idle
+     - damping switch closed, LX held at VIN through 2.9 kohm
+     - the comparator fires while the sequencer is armed and enabled
+   * - energize
+     - MN closed, one-shot running, detector biased
+     - the one-shot's DONE, at 5 mA in the inductor
+   * - drain
+     - MP closed, detector armed
+     - the detector's ZERO, with the inductor current near +0.2 mA
+   * - holdoff
+     - damping switch closed, one-shot timing
+     - the comparator's output falls, or three on-times pass
+
+The sequencer is armed while the comparator's output is low and again at the end of a
+holdoff, and a packet clears it, so one comparator event gives one packet. The comparator
+falls about 1 to 1.4 us after a packet starts, later than the packet ends, so nearly every
+packet is followed by a short holdoff. If the cell delivers more than three packets in the
+time of a holdoff, the holdoff ends after three on-times and the next packet follows at once.
+Both switches open and the damping switch closes while RST_N is low, and the inductor then
+empties through MP's body diode into the battery. EN low lets the packet in flight finish.
+
+The packet counter counts finished packets (ZERO in the drain). The harvested energy is the
+count times the energy of one packet, 0.79 nJ drawn from the cell at vIN 0.40 V (model, tt),
+of which the efficiency below reaches the battery.
 
 Operating conditions
 --------------------
@@ -32,6 +73,8 @@ Operating conditions
      - 100 nF
    * - Target VREF
      - 0.40 V
+   * - Serial clock SCLK
+     - at most 10 MHz
 
 Pins
 ----
@@ -54,151 +97,456 @@ Pins
    * - VREF
      - input
      - regulation target
-   * - EN
-     - input
-     - enables packets; a packet in flight completes when EN falls
    * - RST_N
      - input
-     - resets the sequencer, opens MN and MP and closes the damping switch
-   * - TON_TRIM[3:0]
+     - resets the logic, opens MN and MP and closes the damping switch
+   * - SCLK, SDI, CS_N
      - input
-     - on-time trim, 5% of CT at code 6 a step; the typical process trims to code 6
-   * - ZCD_TRIM[3:0]
-     - input
-     - detector offset trim, about 0.15 mA of current at MP turn-off a step, mid-scale code 8
+     - serial port clock, data in and frame select
+   * - SDO
+     - output
+     - serial port data out, always driven
 
-Logic levels are VSS and VBAT. Trim codes must be static while packets run. RST_N must be held low
-for 200 us after VBAT reaches 1.6 V, so that the bias, the on-time amplifier and its threshold
-have settled before the first packet (the bias settles in 22 us at slow_cold, startup bench, and
-the threshold node needs about 25 us more). The powerup bench ramps VBAT over 10 us with the
-cell lit and RST_N held for 200 us, and no packet starts before the release at any corner.
+Logic levels are VSS and VBAT. RST_N must be held low for 200 us after VBAT reaches 1.6 V, so
+that the bias, the on-time amplifier and its threshold have settled before the first packet
+(the bias settles in 22 us at slow_cold, startup bench, and the threshold node needs about
+25 us more). The powerup bench ramps VBAT over 10 us with the cell lit and RST_N held for
+200 us, and no packet starts before the release at any corner. The register's trim and enable
+outputs reach the analog blocks as TON_TRIM[3:0], ZCD_TRIM[3:0] and EN, which the analog
+benches drive as static inputs.
+
+Serial port
+-----------
+
+A frame is 24 bits, most significant first: a write bit, a 7-bit address and 16 data bits.
+SDI is sampled on the rising edge of SCLK and SDO changes on the falling edge (mode 0). A frame
+takes effect when CS_N rises after exactly 24 bits, so a shorter or longer frame, or CS_N
+raised mid-word, changes nothing. SDO shifts out the addressed register in the 16 data bits.
+CS_N must move at least 50 ns away from any SCLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Contents
+     - Reset
+   * - 0x00
+     - CONTROL
+     - read, write
+     - TON_TRIM in bits 3:0, ZCD_TRIM in bits 7:4, EN in bit 8
+     - 0x0086
+   * - 0x01
+     - PACKETS
+     - read
+     - packets finished since the last clear
+     - 0
+   * - 0x02
+     - PACKETS_CLEAR
+     - read
+     - the same count, cleared when the frame completes
+     - 0
+
+Other addresses read as zero and ignore writes. The count runs on the packet events, and the
+port reads a Gray-coded copy through a two-stage synchronizer. A clear moves the count's base to
+the value that the frame reported, so a packet that ends while the reply is shifted out is
+reported by the next read. The count wraps at 65536 packets, about 1 s at 50 uW, so it must
+be read at least that often.
 
 Characteristics
 ---------------
 
-VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, cell at 50 uW. The trim codes
-are those that the trim procedure finds at 27 C and 1.80 V for the corner's process: on-time
-codes 6, 1 and 13 and detector codes 8, 6 and 9 at tt, slow_cold and fast_hot.
+VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, cell at 50 uW and vIN 0.40 V.
+Each corner's codes are those that the trim procedure finds at 27 C and 1.80 V for its
+process: on-time codes 6, 1 and 13 and detector codes 8, 6 and 9 at tt, slow_cold and fast_hot.
+slow_cold and fast_hot give the minimum and maximum of each figure.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Specification
-     - tt
      - slow_cold
+     - tt
      - fast_hot
-     - Bench
+     - Bench, source
    * - Net power into the battery
      - at least 30 uW
-     - 42.7 uW
      - 43.9 uW
+     - 42.7 uW
      - 40.2 uW
-     - harvest
+     - harvest, E
    * - Efficiency, battery power over cell power
      - at least 65%
-     - 85.8%
      - 87.7%
+     - 85.8%
      - 81.0%
-     - harvest
+     - harvest, E
+   * - Efficiency from the loss model
+     - within 3 points of the transistors
+     - 88.6%
+     - 86.9%
+     - 83.4%
+     - model, M
+   * - Efficiency at 5 uW (stretch: at least 50%)
+     -
+     - 69.3%
+     - 60.1%
+     - 40.2%
+     - model, M
    * - Cell power over whole packets
      - 47.5 to 52.5 uW
-     - 49.8 uW
      - 50.0 uW
+     - 49.8 uW
      - 49.6 uW
-     - harvest
+     - harvest, E
    * - Mean VIN
      - 0.385 to 0.415 V
-     - 0.3986 V
      - 0.3996 V
+     - 0.3986 V
      - 0.3976 V
-     - harvest
+     - harvest, E
    * - VIN ripple, peak to peak
      - at most 40 mV
-     - 18.9 mV
      - 19.2 mV
      - 18.9 mV
-     - harvest
+     - 18.9 mV
+     - harvest, E
    * - Packets per comparator event (20 events)
      - exactly 1
      - 1
      - 1
      - 1
-     - harvest
+     - harvest, E
    * - Packet rate
      -
-     - 63.0 kHz
      - 62.2 kHz
+     - 63.0 kHz
      - 63.2 kHz
-     - harvest
+     - harvest, E
    * - Peak inductor current, VIN 0.3 to 0.5 V
      - 4.25 to 5.75 mA
-     - 4.88 to 5.10 mA
      - 4.81 to 5.08 mA
+     - 4.88 to 5.10 mA
      - 4.92 to 5.13 mA
-     - ontime
+     - ontime, E
    * - Inductor current at MP turn-off, trimmed at 27 C and 1.80 V, 30 mismatch samples
      - -0.4 to +0.8 mA
-     - 0.09 to 0.32 mA
      - -0.10 to 0.14 mA
+     - 0.09 to 0.32 mA
      - 0.13 to 0.59 mA
-     - zcd
+     - zcd, E
    * - The same at mid-scale code 8, untrimmed
      -
-     - -0.45 to 0.75 mA
      - -0.70 to 0.28 mA
+     - -0.45 to 0.75 mA
      - 0.02 to 1.41 mA
-     - zcd
+     - zcd, E
+   * - Detector decision delay, first-stage trip to MP's gate
+     -
+     - 12.88 ns
+     - 9.76 ns
+     - 8.03 to 8.04 ns
+     - zcd, E
    * - Idle VBAT current, no packets
      - at most 1.0 uA
+     - 0.67 uA
      - 0.83 uA
-     -
-     -
-     - idle
+     - 1.23 uA
+     - idle (tt) and model, E
+   * - RMN and RMP at 5 mA
+     - RMN at most 1.6 ohm
+     - 1.07, 5.42 ohm
+     - 0.95, 4.24 ohm
+     - 1.01, 3.71 ohm
+     - model, E
    * - Phase margin of the on-time amplifier
      - at least 45 deg
-     - 76.7 deg
      - 76.6 deg
+     - 76.7 deg
      - 77.4 deg
-     - ontime_loop
+     - ontime_loop, S
    * - Bias start-up after a 10 us VBAT ramp, within 5%
      - at most 100 us
-     - 18.9 us
      - 22.0 us
+     - 18.9 us
      - 16.3 us
-     - startup
+     - startup, S
    * - Inductor emptied after RST_N in energize
      -
-     - 72.5 ns
      - 73.6 ns
+     - 72.5 ns
      - 75.1 ns
-     - reset
-   * - First packet after RST_N is released with VIN above target
-     -
-     - 1.8 ns
-     - 2.0 ns
-     - 1.7 ns
-     - reset
+     - reset, E
    * - Time MN spends above 1.95 V and VBAT + 0.1 V at the handovers of one packet
      -
-     - 0.74 ns
      - 0.75 ns
+     - 0.74 ns
      - 0.93 ns
-     - handover
+     - handover, E
+
+Efficiency and losses
+---------------------
+
+.. image:: efficiency.png
+
+The loss model splits each packet's energy into four parts. The Ohmic part is the inductor's
+series resistance over the whole packet, RMN over tE and RMP over tD, each with iPK squared over
+3. The gate-drive part is the charge that both chains draw from VBAT in one packet, times VBAT.
+The controller part is the charge that the one-shot and the detector draw above their idle
+current while START, EN and ARM are high, times VBAT. The quiescent part is the idle current
+times VBAT over the packet period, so it alone grows as the cell power falls. The model bench
+takes every parameter from block runs at the corner: RMN and RMP from an operating point of the
+power stage, the gate charge from a transient of the chains through one packet, the controller
+charge from the one-shot and the detector driven through one packet, the number of on-times in
+a packet from the comparator's fall after a packet, the idle current from a transient of the
+whole converter held below target, and iPK, iOFF, tE and tD from one packet of the whole
+converter at the corner's codes.
+
+.. list-table:: Losses of one packet at 50 uW and vIN 0.40 V (model bench, M)
+   :header-rows: 1
+
+   * - Part
+     - slow_cold
+     - tt
+     - fast_hot
+   * - Energy drawn from the cell
+     - 799 pJ
+     - 788 pJ
+     - 782 pJ
+   * - Ohmic
+     - 50.5 pJ
+     - 47.2 pJ
+     - 46.1 pJ
+   * - Gate drive
+     - 8.3 pJ
+     - 11.3 pJ
+     - 14.3 pJ
+   * - Controller
+     - 15.1 pJ
+     - 21.2 pJ
+     - 31.8 pJ
+   * - Quiescent
+     - 17.1 pJ
+     - 23.5 pJ
+     - 37.9 pJ
+   * - Model efficiency
+     - 88.6%
+     - 86.9%
+     - 83.4%
+   * - Transistors (whole converter)
+     - 87.7%
+     - 85.8%
+     - 81.0%
+   * - Difference
+     - 0.91 points
+     - 1.10 points
+     - 2.34 points
+   * - Model at 5 uW
+     - 69.3%
+     - 60.1%
+     - 40.2%
+
+The model reads 0.9 to 2.3 points above the transistors at 50 uW. It leaves out the body
+diodes' conduction through the dead times, the energy that the LX capacitance loses to the
+damping switch after each drain, and the logic's own charge, which together make about 1% of a
+packet's energy at tt and more at fast_hot. The transistor points at 20 and 100 uW are run at
+tt alone, to keep CI within its budget.
+
+Trim
+----
+
+.. image:: peak_current.png
+
+.. image:: turn_off.png
+
+The on-time trim sets the peak current and the detector trim sets the current left in the
+inductor when MP opens. The detector's untrimmed spread (grey) is reported beside the trimmed
+one in the plot above (zcd bench, 30 mismatch samples a corner, every packet of each sample).
+
+A tester sees neither current, so the production procedure reads both from LX and the pins at
+27 C and 1.80 V, with a 47 uH inductor of 5.6 ohm and VIN forced at 0.40 V.
+
+1. Release RST_N with mid-scale codes (on-time 6, detector 8) and EN set, so that packets run.
+2. Measure the time for which LX sits low in a packet and the mean VIN over it. The peak
+   current is (vIN/R)(1 - exp(-t R/L)), with R the inductor's 5.6 ohm and a typical RMN of
+   1 ohm. Step the on-time code by the predicted number of codes (0.24 mA a code), then one
+   code at a time toward 5 mA until it is passed, and keep the code nearest 5 mA.
+3. At that on-time code, digitize LX from MP's turn-off (LX leaving VBAT by more than 50 mV)
+   for 120 ns and integrate LX minus VIN. The area divided by L is the current left when MP
+   opened, of either sign, whatever path takes it. Search the detector code in the same way
+   for +0.2 mA, starting at code 8 with a predicted 0.16 mA a code (a higher code leaves less).
+4. Write both codes into CONTROL.
+
+Two to five packets set each code. ``make production_trim`` applies the procedure to 30 mismatch
+samples at each process corner in simulation, with the power stage and the detector front end
+extracted, then runs each part with its codes at 0 C and 1.60 V and at 70 C and 1.95 V (run of
+2026-12-22, about 45 CPU seconds a part as timed on the tt part without mismatch). Over every
+trial of that run the estimates lie within 0.014 mA of the simulated peak current (298 trials)
+and 0.003 mA of the simulated current at MP turn-off (251 trials).
+
+.. list-table:: Parts trimmed by the production procedure, 30 mismatch samples a process (production bench, E)
+   :header-rows: 1
+
+   * - Figure
+     - ss process
+     - tt process
+     - ff process
+   * - Peak current at 0 C and 1.60 V
+     - 4.92 to 5.79 mA
+     - 4.85 to 5.19 mA
+     - 4.72 to 5.15 mA
+   * - Peak current at 70 C and 1.95 V
+     - 4.94 to 5.70 mA
+     - 4.93 to 5.17 mA
+     - 4.84 to 5.13 mA
+   * - Current at MP turn-off at 0 C and 1.60 V
+     - -0.08 to 0.13 mA
+     - -0.05 to 0.13 mA
+     - -0.04 to 0.16 mA
+   * - Current at MP turn-off at 70 C and 1.95 V
+     - 0.33 to 0.62 mA
+     - 0.24 to 0.56 mA
+     - 0.21 to 0.57 mA
+   * - Parts inside both windows at both ends
+     - 29 of 30
+     - 30 of 30
+     - 30 of 30
+   * - On-time codes
+     - 0 to 3, five parts at 0
+     - 2 to 9
+     - 8 to 15, twelve parts at 15
+   * - Detector codes
+     - 1 to 10
+     - 3 to 11
+     - 5 to 12
+
+The part that misses is an ss part that needs an on-time code below 0: at code 0 its peak
+current is 5.72 mA at 27 C and 5.79 mA at 0 C and 1.60 V. Parts at code 0 or 15 have used up
+the on-time range.
+
+Noise
+-----
+
+The input-referred noise of the two comparators is an estimate from ngspice's small-signal
+noise analysis, because ngspice has no periodic noise analysis. Each first stage is linearised
+at its decision point: the hysteretic comparator 30 uV below its upper trip point, and the
+detector at its trip point while enabled and armed with MP's gate low. The density is
+integrated from 1 Hz over a bandwidth set by the comparator's own response, 1/(4 t_d) of the
+rising delay for the hysteretic comparator and the noise bandwidth of its first stage for the
+detector. The latch's regeneration, the detector's bias changing through a packet and the
+stages after the first are left out. The figures come from ``make noise`` (benches/noise/run.sh)
+with every block from its schematic.
+
+.. list-table:: Input-referred noise, estimate (noise decks, S)
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+   * - Hysteretic comparator, density at 1 kHz
+     - 466 nV/rtHz
+     - 430 nV/rtHz
+     - 397 nV/rtHz
+   * - Hysteretic comparator, density at 1 MHz
+     - 193 nV/rtHz
+     - 182 nV/rtHz
+     - 173 nV/rtHz
+   * - Hysteretic comparator, bandwidth and rms
+     - 150 kHz, 100 uV
+     - 163 kHz, 95 uV
+     - 179 kHz, 90 uV
+   * - Detector, density at 1 kHz
+     - 198 nV/rtHz
+     - 180 nV/rtHz
+     - 172 nV/rtHz
+   * - Detector, density at 1 MHz
+     - 37 nV/rtHz
+     - 35 nV/rtHz
+     - 34 nV/rtHz
+   * - Detector, bandwidth and rms
+     - 7.5 MHz, 99 uV
+     - 9.0 MHz, 101 uV
+     - 10.1 MHz, 104 uV
+
+The comparator's 0.1 mV rms is small against its 6 mV hysteresis, and the detector's 0.1 mV
+rms is about 27 uA of inductor current at fast_hot, against the 1.2 mA window. The current
+sinks of the hysteretic comparator and the loads of the detector's first stage set most of the
+noise. With the detector front end from its extracted layout (tt) the density is the same and
+the bandwidth falls to 4.9 MHz, giving 73 uV rms.
+
+Logic timing
+------------
+
+The logic (serial port, packet counter and sequencer) goes through the kit's stock OpenROAD flow
+on sky130_fd_sc_hd (flow/), timed one corner at a time at ss, 100 C, 1.60 V and ff, -40 C,
+1.95 V with a 5% derate. The switch commands must follow DONE and ZERO within 2 ns at the slow
+corner, and SCLK runs at 10 MHz. The gate-level run is the logic bench on the routed netlist
+with the flow's delays (SDF) at each corner.
+
+.. list-table:: Logic through the flow (flow bench)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Violations after detailed routing
+     - 0
+     - 0
+   * - Worst setup slack, slow corner
+     - at least 0
+     - 0.110 ns
+   * - Worst hold slack, slow corner
+     - at least 0
+     - 0.590 ns
+   * - Worst setup slack, fast corner
+     - at least 0
+     - 1.368 ns
+   * - Worst hold slack, fast corner
+     - at least 0
+     - 0.182 ns
+   * - Failures and unknown outputs of the logic bench, routed netlist, slow and fast
+     - 0
+     - 0
+
+The worst switch command, START, arrives 1.89 ns after DONE at the slow corner. Paths between
+two events are bounded by 5 ns and have no hold check, because the events share no time base.
+A fall of FIRE within 5 ns of a rise of DONE is a race that no timing check covers.
+
+Layout
+------
+
+.. image:: power_stage_layout.png
+
+.. image:: zcd_layout.png
+
+The power stage and the detector front end are drawn by gdstk scripts (layout/power_stage.py,
+layout/zcd.py) and pass DRC in KLayout and Magic, LVS in netgen and extraction. MN has 80
+fingers of 10 um at 0.15 um and MP 90 fingers of 10 um at 0.18 um, each in its own guard ring,
+with Kelvin taps at MP's own source and drain for the detector. The detector's pair and loads
+sit in a common-centroid array with dummies. The gate chains, the detector's decision stages,
+the one-shot, the comparator and the bias are not drawn.
 
 Known limitations
 -----------------
 
-* The detector's decision delay, from the first stage's trip to MP's gate, is 9.76, 12.88 and
-  8.03 to 8.04 ns at tt, slow_cold and fast_hot (zcd, no mismatch), inside the 7 to 13 ns it
-  was designed for, with 0.12 ns to spare at slow_cold.
+* With mismatch the on-time trim runs out. Twelve of 30 ff parts trim to code 15 and five of 30
+  ss parts to code 0 (production bench), and one ss part peaks at 5.79 mA at 0 C and 1.60 V.
 * The untrimmed offset of the zero-current detector spreads by 0.41 mA sigma at fast_hot
-  (30 samples), above the 0.35 mA planned. Over 200 fast_hot samples every part trimmed into
-  the window with detector codes 5 to 14 (make zcd_yield, sigma 0.37 mA).
-* With mismatch the on-time trim runs out: 12 of 30 fast_hot samples need code 15 and 3 of 30
-  slow_cold samples code 0 (zcd, on-time code predicted for each sample).
+  (zcd bench, 30 samples), above the 0.35 mA planned. Over 200 fast_hot samples every part
+  trimmed into the window with detector codes 5 to 14 (make zcd_yield, sigma 0.37 mA).
+* The idle current rises to 1.23 uA at fast_hot (model bench, idle run at 70 C and 1.95 V). The
+  specification's 1.0 uA holds at typical, where it is 0.83 uA. The same current sets the
+  efficiency at 5 uW to 40.2% at fast_hot, against 60.1% at tt and 69.3% at slow_cold (model).
+* The loss model reads 0.9 to 2.3 points above the transistors at 50 uW, because it leaves out
+  the dead-time conduction, the LX capacitance's loss to the damping switch and the logic.
 * The gate drivers and the detector's decision stages are not drawn, so their wiring is
   estimated.
 * Through the drain phase at a 1.95 V battery LX, and with it MN's drain, holds VBAT plus at
   most 27 mV, 1.4% above the 0 to 1.95 V range in which the kit's 1.8 V device models are
   stated valid.
+* The packet count wraps after 65536 packets.
+* In three earlier runs the co-simulated sequencer lost one command and the bench stopped. The
+  cause was not found, and the fault has not been seen in the runs made since.

@@ -28,13 +28,13 @@ input power. Every block runs from the battery.
 ## Results
 
 Every figure below comes from the whole `signoff run` of the three configurations in signoff/
-on a clean clone, as CI runs it (2026-12-22, verdicts SIGNOFF OPEN for harvester, SIGNOFF
-PASS for power_stage and zcd). The sequencer is co-simulated through Verilator. The netlist
+on a clean clone, as CI runs it (2026-12-23, SIGNOFF PASS for harvester, power_stage and
+zcd). The sequencer and the packet counter are co-simulated through Verilator. The netlist
 column tells what was simulated: E means that the drawn blocks in the bench (the power stage
 and the detector front end) come from their extracted layout, capacitance only, and every other
-block from its schematic, and S means schematic alone. The limits are the specification's,
-except the project's own rows marked P. Missed rows stay on the pending list (signoff/pending)
-with their figures.
+block from its schematic, S means schematic alone, M the loss model with its parameters from
+block runs (E) at the same corner, RTL the logic in Icarus and GL the routed logic with its
+delays. The limits are the specification's, except the project's own rows marked P.
 
 ![Three packets at 50 uW](doc/harvest_tt.png)
 
@@ -63,25 +63,34 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 | inductor emptied after RST_N in energize (P) | at most 150 ns | 72.5 ns | 73.6 ns | 75.1 ns | reset | E |
 | packets while RST_N is held in a power-up (P) | 0 | 0 | 0 | 0 | powerup | E |
 | longest MN conduction through power-up (P) | at most 1600 ns | 421 ns | 571 ns | 313 ns | powerup | E |
+| model efficiency against the transistors at 50 uW | at most 3 points | 1.10 | 0.91 | 2.34 | model | M |
+| model efficiency at 5 uW (stretch) | at least 50% | 60.1% | 69.3% | 40.2%, missed | model | M |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | RTL |
+| logic bench on the routed netlist, slow and fast (P) | 0 failures | 0 | | | flow | GL |
+| logic routed: violations; setup and hold slack, slow; the same, fast | 0; at least 0 | 0; 0.110, 0.590 ns; 1.368, 0.182 ns | | | flow | |
 | RMN, power stage alone (P) | at most 1.6 ohm | 1.01 ohm | 1.07 ohm | 0.95 ohm | switches | E |
 | static trip at code 8, detector alone (P) | 0.8 to 7.0 mV | 4.57 mV | 5.82 mV | 3.97 mV | front | E |
 
 The trim procedure of each run sets the on-time code at 27 C and 1.80 V for the corner's
 process (codes 6, 1 and 13 at tt, slow_cold and fast_hot) and the detector code the same way
 (8, 6 and 9 without mismatch). The power stage and the detector front end pass DRC in KLayout
-and Magic, LVS in netgen and extraction. The planted layout fault (a Kelvin tap moved to the
-wrong column) fails LVS, and the planted circuit fault (the bias start-up capacitor tied to
-VBAT) fails the settled bias current row, as they must.
+and Magic, LVS in netgen and extraction. Each of the four planted faults is caught: the layout
+fault (a Kelvin tap moved to the wrong column) fails LVS, the circuit fault with the bias
+start-up capacitor tied to VBAT fails the settled bias current row, the circuit fault with MN
+drawn and written at 40 fingers instead of 80 (RMN, a parameter of the model's Ohmic part,
+doubles) fails the MN resistance row, and the logic fault (a count clear that drops a packet
+ending during the read) fails the sequencer bench.
 
-These items are open and listed in signoff/pending:
+The datasheet (doc/datasheet.rst) gives the loss split at each corner, the production trim and
+the share of parts it brings inside both windows, the noise estimates and the logic's timing.
 
-* With mismatch the on-time trim runs out at both ends (12 of 30 fast_hot samples at code 15,
-  3 of 30 slow_cold samples at code 0).
+These items are open and listed in signoff/pending as the project's own rows:
+
+* With mismatch the on-time trim runs out at both ends. In `make production_trim` 12 of 30 ff
+  parts trim to code 15 and 5 of 30 ss parts to code 0, and one ss part peaks at 5.79 mA at
+  0 C and 1.60 V, outside the window.
 * The gate drivers and the detector's decision stages are simulated as schematic with
   estimated wire loads, because they are not drawn yet.
-* The Python loss model, the sequencer's flow through OpenROAD and the two planted faults that
-  go with them are not built yet.
 
 The untrimmed spread of the detector is 0.41 mA sigma at fast_hot (30 samples of the run
 above), against the 0.35 mA planned. `make zcd_yield`, run apart from CI on 2026-12-22 on the
@@ -91,9 +100,9 @@ the trim cannot bring into the window, a sigma of 0.37 mA, and detector codes 5 
 In three runs the co-simulated sequencer lost one command, once with Icarus and twice with
 Verilator, and the bench stopped. The same decks ran correctly when repeated, and the cause is
 not found (doc/design_failures.rst, Benches). The packet, harvest and idle decks now give the
-sequencer a reset edge inside the run. The fault has not been seen in the runs made since (two
-whole CI runs, zcd_yield, step_check, crossings and ontime_step), but it was never reproduced,
-so that is no proof of a cure.
+sequencer a reset edge inside the run. The fault has not been seen in the runs made since (three
+whole CI runs, zcd_yield, step_check, crossings, ontime_step and production_trim), but it was
+never reproduced, so that is no proof of a cure.
 
 ## CPU time
 
