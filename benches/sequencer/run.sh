@@ -45,6 +45,6 @@ check() {
     fi
   done
 }
-check "$work/bench.log" packets holdoffs holdoff_on_times frames aborted_frames count_reads failures unknown_outputs
+check "$work/bench.log" packets holdoffs holdoff_on_times frames aborted_frames count_reads glitches failures unknown_outputs
 check "$work/reset.log" unknown_outputs reset_value_errors
 exit $status

@@ -81,6 +81,33 @@ module sequencer_tb;
   assign #(FILTER) zcd_arm = zcd_arm_pin;
   assign #(FILTER) damp = damp_pin;
 
+  // glitches on the commands
+  // The analog blocks could answer a pulse that the filter above hides, so two edges of a
+  // command less than FILTER apart, with RST_N high throughout, count as a failure.
+  int glitches = 0;
+  realtime last_edge[6];
+  realtime last_reset = 0;
+
+  always @(rst_n) last_reset = $realtime;
+
+  task automatic edge_seen(int index, string name);
+    realtime now = $realtime;
+    if (rst_n === 1'b1 && last_edge[index] > last_reset && now - last_edge[index] < FILTER) begin
+      glitches++;
+      failures++;
+      if (glitches <= 10)
+        $display("FAIL %0t: %s pulsed for %0.3f ns", $time, name, (now - last_edge[index]) / 1ns);
+    end
+    last_edge[index] = now;
+  endtask
+
+  always @(mn_on_pin) edge_seen(0, "mn_on");
+  always @(mp_on_pin) edge_seen(1, "mp_on");
+  always @(start_pin) edge_seen(2, "start");
+  always @(zcd_en_pin) edge_seen(3, "zcd_en");
+  always @(zcd_arm_pin) edge_seen(4, "zcd_arm");
+  always @(damp_pin) edge_seen(5, "damp");
+
   // gate-level hook: compile with -DGATE_LEVEL and run with +sdf=FILE
 `ifdef GATE_LEVEL
   string sdf_file;
@@ -235,6 +262,7 @@ module sequencer_tb;
     $display("frames = %0d", port_model.frames);
     $display("aborted_frames = %0d", port_model.aborted_frames);
     $display("count_reads = %0d", port_model.count_reads);
+    $display("glitches = %0d", glitches);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
   end
