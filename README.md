@@ -107,8 +107,12 @@ never reproduced, so that is no proof of a cure.
 ## CPU time
 
 Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of that bench at
-all three corners, with the samples that its rows ask for. The zcd and harvest benches were
-timed on the present detector, and the others on an earlier build, with the earlier detector.
+all three corners, with the samples that its rows ask for, or around the bench's script for
+the flow and the sequencer. The zcd and harvest benches were timed on the present detector,
+the model, flow and sequencer benches on the present logic, and the others on an earlier
+build, with the earlier detector, so the sum below is only a guide. The make targets outside
+CI take about 70 CPU minutes (production_trim, estimated from one part) and 13 CPU seconds
+(noise).
 
 The whole of CI (`.ci/run` on a clean clone, with an empty HOME) took 103.8 CPU minutes
 (6067 s user, 161 s system) and 14 min 17 s on 8 cores, so 2 cores need at least 52 minutes.
@@ -119,7 +123,9 @@ from run to run.
 | bench | what it runs | CPU (s) |
 |---|---|---|
 | zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 4256 |
+| model | trims, block runs and the whole converter at 50 uW at each corner, and at 20 and 100 uW at tt | 1266 |
 | harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 707 |
+| flow | the logic through the stock OpenROAD flow, timing at slow and fast, and the logic bench on the routed netlist at both | 265 |
 | powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 177 |
 | ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 163 |
 | reset | RST_N in energize and the restart, at each corner | 130 |
@@ -129,9 +135,9 @@ from run to run.
 | hysteretic | one packet's vIN waveform through the cell at slow_cold | 7 |
 | startup | bias after a 10 us VBAT ramp, at each corner | 6 |
 | ontime_loop | loop gain of the on-time amplifier, at each corner | 2 |
-| sequencer | self-checking bench and reset test in Icarus | 1 |
-| all benches of the converter's configuration | | 5611 (93.5 min) |
-| signoff run of the power stage configuration | DRC, LVS, extraction, RMN and RMP at each corner, the planted layout fault | 13 |
+| sequencer | the logic's self-checking bench and reset test in Icarus | 7 |
+| all benches of the converter's configuration | | 7148 (119.1 min) |
+| signoff run of the power stage configuration | DRC, LVS, extraction, RMN and RMP at each corner, both planted faults | 22 |
 | signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 46 |
 
 ## Blocks
