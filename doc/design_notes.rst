@@ -345,3 +345,36 @@ the 2 ns bound from done and zero to the switch commands is timed through the ev
 flip-flops, and paths between events are bounded by 5 ns with no hold check, because the
 events share no time base. fire falling within 5 ns of done rising remains a race that no
 timing check covers, as does the width of the self-timed go pulse.
+
+Planted faults
+--------------
+
+Four faults are planted as patches under tests/faults/, each a slip that a designer could make,
+and each is caught in CI by the check named below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - startup_cap_to_vbat
+     - the bias start-up capacitor tied to VBAT
+     - row bias_settled_current (startup bench)
+   * - kelvin_tap_column
+     - the detector's VBAT Kelvin tap taken one column early, on a drain of MP
+     - LVS of the power stage
+   * - mn_finger_count
+     - MN drawn and written with 40 fingers of 10 um instead of 80
+     - row mn_resistance (switches bench), 1.90 to 2.15 ohm against 1.6
+   * - sequencer_clear_to_live_count
+     - a count clear that moves the base to the live count, losing a packet that ends during
+       the read
+     - row sequencer_bench (136 failures)
+
+The MN fault moves the loss model. The model bench on the patched design at tt (signoff sim,
+2026-12-23, outside CI) read RMN 1.90 ohm instead of 0.95, the Ohmic part 51.5 pJ instead of
+47.2 and the gate-drive part 9.2 pJ instead of 11.3, so the model's efficiency fell from 86.9
+to 86.5% and the transistors' from 85.8 to 85.4%. MN sits near the width where its conduction
+and gate energies balance, so the efficiency hardly moves, and the model still agrees within
+1.12 points. The switch resistance row is the check that catches it.
