@@ -84,7 +84,10 @@ ending during the read) fails the sequencer bench.
 The datasheet (doc/datasheet.rst) gives the loss split at each corner, the production trim and
 the share of parts it brings inside both windows, the noise estimates and the logic's timing.
 
-These items are open and listed in signoff/pending as the project's own rows:
+`signoff run --release`, tried on each configuration on the CI clone (2026-12-23), ended
+SIGNOFF PASS for all three: no locked row and no check is open. A release is still not cut,
+because the project's own items below stand in signoff/pending, and the project cuts no
+release while one does. These items are open:
 
 * With mismatch the on-time trim runs out at both ends. In `make production_trim` 12 of 30 ff
   parts trim to code 15 and 5 of 30 ss parts to code 0, and one ss part peaks at 5.79 mA at
