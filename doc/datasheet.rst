@@ -44,12 +44,13 @@ A packet runs through four states of the sequencer.
 The sequencer is armed while the comparator's output is low and again at the end of a
 holdoff, and a packet clears it, so one comparator event gives one packet. The comparator
 falls about 1 to 1.4 us after a packet starts, later than the packet ends, so nearly every
-packet is followed by a short holdoff. If the cell delivers more than three packets in the
-time of a holdoff, the holdoff ends after three on-times and the next packet follows at once.
+packet is followed by a short holdoff. If the comparator stays high through three on-times
+(a weak packet, or more light than the design point), the holdoff ends there and the next
+packet follows at once.
 Both switches open and the damping switch closes while RST_N is low, and the inductor then
 empties through MP's body diode into the battery. EN low lets the packet in flight finish.
 
-The packet counter counts finished packets (ZERO in the drain). The harvested energy is the
+The packet counter counts finished packets, at the end of each drain. The harvested energy is the
 count times the energy of one packet, 0.79 nJ drawn from the cell at vIN 0.40 V (model, tt),
 of which the efficiency below reaches the battery.
 
@@ -160,7 +161,8 @@ Characteristics
 VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, cell at 50 uW and vIN 0.40 V.
 Each corner's codes are those that the trim procedure finds at 27 C and 1.80 V for its
 process: on-time codes 6, 1 and 13 and detector codes 8, 6 and 9 at tt, slow_cold and fast_hot.
-slow_cold and fast_hot give the minimum and maximum of each figure.
+The tt column is the typical value, and the slow_cold and fast_hot columns are the two
+extremes simulated, which between them hold each figure's minimum and maximum.
 
 .. list-table::
    :header-rows: 1
