@@ -301,10 +301,11 @@ current over the packet period, moves the efficiency with the light.
 The model reads 0.9 to 2.3 points above the transistors (model bench, tt, slow_cold and
 fast_hot). The parts it leaves out are the body diodes' conduction through the dead times, the
 LX capacitance's energy lost to the damping switch after each drain, and the logic's own charge.
-Run at half of every step (SPICE_STEP_SCALE=0.5, signoff sim of the model bench at tt and
-fast_hot, 2026-12-22, compared by tools/step_check.py against the runs at the full step), the
-difference moved from 1.10 to 1.04 points at tt and from 2.34 to 2.32 points at fast_hot, and
-the transistors' efficiency by at most 0.01 points. slow_cold was not run at half the step.
+Run at half of every step (SPICE_STEP_SCALE=0.5, signoff sim of the model bench at each
+corner, 2026-12-22 and 2026-12-23, compared by tools/step_check.py against the runs at the full
+step), the
+difference moved from 1.10 to 1.04 points at tt, from 0.91 to 0.86 points at slow_cold and from
+2.34 to 2.32 points at fast_hot, and the transistors' efficiency by at most 0.03 points.
 
 Production trim
 ---------------
