@@ -1,5 +1,6 @@
 """Loss model from block runs at the corner, against the whole converter at 20, 50 and 100 uW."""
 import os
+import re
 
 import numpy as np
 
@@ -36,8 +37,6 @@ CHAIN_START = 1e-6
 CHAIN_STEP = 0.5e-9
 CHAIN_TAIL = 0.5e-6
 
-IDLE_STOP = 300e-6
-IDLE_FROM = 200e-6
 
 
 def logic_wave(name, node, edges, high="{vdd}"):
@@ -75,27 +74,25 @@ def run_deck(folder, name, text, vectors, stop=None):
     return read_wrdata(os.path.join(folder, f"{name}.txt"), list(vectors), list(vectors), stop)
 
 
+def project_deck(name, header_text, netlist):
+    """One of the project's plain decks under benches/, with the corner's header and netlist in
+    place of the models, cells and supply that the deck names for itself."""
+    lines = spice.fixture(name).splitlines()
+    own = re.compile(r"(?i)^\s*(\.include\s+\.\./circuits/|\.lib\s|\.param\s+vdd\s*=)")
+    fixture = re.compile(r"(?i)^\s*\.include\s+" + re.escape(spice.ROOT) + r"/benches/(\S+)\s*$")
+    body = []
+    for line in lines[1:]:
+        if own.match(line):
+            continue
+        # a fixture's own $ROOT paths are filled in, since the command's ngspice has no ROOT
+        found = fixture.match(line)
+        body.append(spice.fixture(found[1]) if found else line)
+    return "\n".join([lines[0], header_text, f".include {netlist}", *body, ""])
+
+
 def switch_resistances(folder, header_text, netlist):
-    """RMN and RMP at 5 mA with the gates at the rails, from an operating point."""
-    body = "\n".join([
-        "vbat vbat 0 {vdd}",
-        "vgn gn 0 {vdd}",
-        "vgp gp 0 0",
-        "xmn lxn vbat_off 0 gn gp_off power_stage",
-        "vbat_off vbat_off 0 {vdd}",
-        "vgp_off gp_off 0 {vdd}",
-        "imn 0 lxn 5m",
-        "xmp lxp vbat 0 gn_off gp power_stage",
-        "vgn_off gn_off 0 0",
-        "imp lxp 0 -5m",
-    ])
-    text = "\n".join([
-        "* switch resistances at 5 mA", header_text, f".include {netlist}", body,
-        ".control", "set num_threads=1", "op",
-        "let rmn = v(lxn) / 5m", "let rmp = (v(lxp) - v(vbat)) / 5m",
-        "echo \"rmn_ohm = $&rmn\"", "echo \"rmp_ohm = $&rmp\"",
-        ".endc", ".end", ""])
-    spice.run(text, folder, "switches", transient=False)
+    """RMN and RMP at 5 mA with the gates at the rails, from the switches deck's operating point."""
+    spice.run(project_deck("switches.sp", header_text, netlist), folder, "switches", transient=False)
     with open(os.path.join(folder, "switches.log")) as handle:
         return spice_echoes(handle.read(), ("rmn_ohm", "rmp_ohm"))
 
@@ -299,22 +296,13 @@ def fire_fall_delay(folder, header_text, netlist, timing):
 
 
 def idle_current(folder, header_text, netlist):
-    """VBAT current of the whole converter with vIN held below target, from a transient."""
-    body = "\n".join([
-        spice.fixture("converter.sp"),
-        ".param ton_code=6 zcd_code=8 vref=0.4 en_start=0 en_width=1",
-        "vcell cell 0 0.35",
-        "rcell cell vin 20",
-        "vrst_source rst_ext 0 pwl(0 {vdd} 10n {vdd} 11n 0 2u 0 2.001u {vdd})",
-        "rrst rst_ext rst_n 1k",
-        ".ic v(vin)=0.35",
-    ])
-    vectors = ("i(vbat)", "v(xh.mn_on)")
-    columns = run_deck(folder, "idle", deck("idle current", header_text, netlist, body, vectors, IDLE_STOP, 100e-9,
-                                            "idle"), vectors, IDLE_STOP)
-    if float(columns["v(xh.mn_on)"][columns["time"] > 5e-6].max()) > 0.8:
+    """VBAT current of the whole converter with vIN held below target, from the idle deck's transient."""
+    spice.run(project_deck("idle.sp", header_text, netlist), folder, "idle")
+    with open(os.path.join(folder, "idle.log")) as handle:
+        figures = spice_echoes(handle.read(), ("ibat_ua", "packets_seen"))
+    if figures["packets_seen"] != 0:
         raise MeasurementError("a packet started in the idle run")
-    return -mean(columns["time"], columns["i(vbat)"], IDLE_FROM, IDLE_STOP)
+    return figures["ibat_ua"] * 1e-6
 
 
 def whole_converter(run, netlist, ton_code, zcd_code, cell_uw, stop, edges):

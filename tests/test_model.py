@@ -84,3 +84,20 @@ def test_echoes_missing_garbled_or_repeated(log):
 def test_logic_wave_edges():
     line = model_bench.logic_wave("vmn", "mn_on", [(1e-6, 1), (2e-6, 0)])
     assert line == "vmn mn_on 0 pwl(0 0 1e-06 0 1.0002e-06 {vdd} 2e-06 {vdd} 2.0002e-06 0)"
+
+
+def test_project_deck_takes_the_corner_in_place_of_its_own_models():
+    text = model_bench.project_deck("switches.sp", ".temp 70\n.param vdd=1.95", "/run/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("* power switches")
+    assert lines[1:4] == [".temp 70", ".param vdd=1.95", ".include /run/cells.spice"]
+    assert not any(line.startswith(".include ../circuits/") for line in lines)
+    assert sum(line.startswith(".param vdd") for line in lines) == 1
+    assert "echo \"rmn_ohm = $&rmn_ohm\"" in lines
+
+
+def test_project_deck_fills_in_the_fixtures_it_includes():
+    text = model_bench.project_deck("idle.sp", "", "/run/cells.spice")
+    assert "$ROOT" not in text
+    assert "* converter fixture" in text
+    assert "vcell cell 0 0.35" in text
