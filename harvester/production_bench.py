@@ -16,32 +16,34 @@ def packet(run, name, header_text, ton_code, zcd_code):
     return figures, production.observe(columns, after=packets.RELEASE)
 
 
+def trimmed(run, header_text, search, name, codes, estimate, simulated, word, error):
+    """A production search, one packet a trial, each estimate printed beside the simulated figure.
+
+    codes(code) gives the on-time and detector codes of the trial.
+    """
+    values = {}
+
+    def measure(code):
+        figures, observed = packet(run, f"{name}_code{code}", header_text, *codes(code))
+        values[code] = figures[simulated][0]
+        return observed[estimate]
+
+    code, trials = search(measure)
+    label = name.replace("ontime", "on-time")
+    for tried, value in sorted(trials.items()):
+        print(f"trial {label} code {tried}: estimate {value:.4f} mA, {word} {values[tried]:.4f} mA")
+        print(f"{error} = {value - values[tried]:.4g}")
+    return code
+
+
 def main():
     run = packets.corner()
     trim_header = spice.header(run["header"], temp=packets.TRIM_TEMP, vdd=packets.TRIM_VDD)
-    seen = {}
-
-    def peak(code):
-        figures, observed = packet(run, f"ontime_code{code}", trim_header, code, production.DETECTOR_START)
-        seen[("ontime", code)] = figures
-        return observed["peak_ma"]
-
-    ton_code, peaks = production.ontime_code(peak)
-    for code, value in sorted(peaks.items()):
-        true = seen[("ontime", code)]["ipk_ma"][0]
-        print(f"trial on-time code {code}: estimate {value:.4f} mA, peak {true:.4f} mA")
-        print(f"peak_estimate_error_ma = {value - true:.4g}")
-
-    def residual(code):
-        figures, observed = packet(run, f"detector_code{code}", trim_header, ton_code, code)
-        seen[("detector", code)] = figures
-        return observed["residual_ma"]
-
-    zcd_code, residuals = production.detector_code(residual)
-    for code, value in sorted(residuals.items()):
-        true = seen[("detector", code)]["ioff_ma"][0]
-        print(f"trial detector code {code}: estimate {value:.4f} mA, current {true:.4f} mA")
-        print(f"residual_estimate_error_ma = {value - true:.4g}")
+    ton_code = trimmed(run, trim_header, production.ontime_code, "ontime",
+                       lambda code: (code, production.DETECTOR_START), "peak_ma", "ipk_ma", "peak",
+                       "peak_estimate_error_ma")
+    zcd_code = trimmed(run, trim_header, production.detector_code, "detector", lambda code: (ton_code, code),
+                       "residual_ma", "ioff_ma", "current", "residual_estimate_error_ma")
     print(f"ton_code = {ton_code}")
     print(f"zcd_code = {zcd_code}")
 
