@@ -117,10 +117,10 @@ build, with the earlier detector, so the sum below is only a guide. The make tar
 CI take about 70 CPU minutes (production_trim, estimated from one part) and 13 CPU seconds
 (noise).
 
-The whole of CI (`.ci/run` on a clean clone of a2da533, with an empty HOME) took 117.6 CPU
-minutes (6884 s user, 172 s system) and 20 min 6 s on 8 cores, so 2 cores need at least 59
-minutes. The run before it, on the same design without the logic bench's glitch check, took
-116.9 CPU minutes. Earlier runs moved by up to 15% from run to run on the same design.
+The whole of CI (`.ci/run` on a clean clone of b9fc191, with an empty HOME) took 114.9 CPU
+minutes (6722 s user, 170 s system) and 19 min 19 s on 8 cores, so 2 cores need at least 58
+minutes. The two runs before it, on the same design, took 116.9 and 117.6 CPU minutes. Earlier
+runs moved by up to 15% from run to run on the same design.
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
