@@ -133,11 +133,10 @@ tables:
 	$(PYTHON) tables/device_tables.py
 
 # figures of the datasheet, from the last whole signoff run of the converter's configuration
-plots:
-	$(PYTHON) -m pip install --quiet matplotlib
+plots: setup layout
 	$(PYTHON) tools/plot_harvest.py build/signoff/harvester/spec/harvest/tt doc/harvest_tt.png
 	$(PYTHON) tools/plot_datasheet.py build/signoff/harvester/spec doc
-	for gds in $(LAYOUTS); do $(PYTHON_EXE) tools/plot_layout.py $$gds doc/$$(basename $$gds .gds)_layout.png; done
+	for gds in $(LAYOUTS); do $(PYTHON) tools/plot_layout.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; done
 
 clean:
 	rm -rf build

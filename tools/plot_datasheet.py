@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from harvester.waveform import MeasurementError, crossings, read_wrdata  # noqa: E402
+from harvester.waveform import MeasurementError  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -114,39 +114,10 @@ def turn_off(spec, output):
     plt.close(figure)
 
 
-def packet(spec, output):
-    folder = os.path.join(spec, "model", "tt")
-    names = ["il", "mn_on", "gp", "mp_on", "start", "done", "vbat", "lx"]
-    columns = read_wrdata(os.path.join(folder, "packet.txt"), names)
-    time = columns["time"]
-    starts = crossings(time, columns["mn_on"], 0.9)
-    starts = starts[starts > 0.3e-6]
-    if len(starts) == 0:
-        raise MeasurementError("no packet in the packet run")
-    inside = (time > starts[0] - 50e-9) & (time < starts[0] + 1.0e-6)
-    nano = (time[inside] - starts[0]) * 1e9
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 4.8), dpi=100)
-    axes[0].plot(nano, columns["il"][inside] * 1e3, color="tab:red")
-    axes[0].set_ylabel("iL (mA)")
-    axes[1].plot(nano, columns["lx"][inside], color="tab:blue")
-    axes[1].set_ylabel("LX (V)")
-    axes[2].plot(nano, columns["mn_on"][inside], label="mn_on")
-    axes[2].plot(nano, columns["mp_on"][inside], label="mp_on")
-    axes[2].plot(nano, columns["done"][inside], label="done", linestyle=":")
-    axes[2].set_ylabel("logic (V)")
-    axes[2].set_xlabel("time from mn_on (ns)")
-    axes[2].legend(fontsize=7, loc="right")
-    figure.suptitle("One packet at vIN 0.40 V, tt")
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
-
-
 def main(spec, doc):
     efficiency(spec, os.path.join(doc, "efficiency.png"))
     peak_current(spec, os.path.join(doc, "peak_current.png"))
     turn_off(spec, os.path.join(doc, "turn_off.png"))
-    packet(spec, os.path.join(doc, "packet_tt.png"))
 
 
 if __name__ == "__main__":
