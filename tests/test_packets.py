@@ -1,8 +1,9 @@
+import os
 import numpy as np
 import pytest
 
 from harvester.packets import packet_figures
-from harvester.waveform import MeasurementError
+from harvester.waveform import MeasurementError, read_wrdata
 
 
 def two_packets(second=True):
@@ -55,9 +56,8 @@ def test_photocurrent_leaves_125_ua_at_the_target():
     assert photocurrent(0.5) > photocurrent(0.4) > photocurrent(0.3) > 125e-6
 
 
-def test_vector_names_are_checked(tmp_path):
-    path = tmp_path / "packets.txt"
-    path.write_text(" time i(lcoil) v(xh.mn_on) v(xh.gp)\n 0 0 0 0\n 1e-9 0 0 0\n")
+def test_vector_names_are_checked(case):
+    path = case("wrdata", "packet_vectors.txt")
     check_names(str(path), ["i(lcoil)", "v(xh.mn_on)", "v(xh.gp)"])
     with pytest.raises(MeasurementError):
         check_names(str(path), ["v(xh.mn_on)", "i(lcoil)", "v(xh.gp)"])
@@ -90,3 +90,26 @@ def test_deck_stops_on_the_counter():
     assert lines.index("stop when v(stop_flag) > 0.5") < next(i for i, line in enumerate(lines) if line.startswith("tran"))
     assert any(line.startswith("save ") and "v(stop_flag)" in line for line in lines)
     assert not any(line.startswith("wrdata") and "stop_flag" in line for line in lines)
+
+
+PACKET_VECTORS = ["i(lcoil)", "v(xh.mn_on)", "v(xh.gp)"]
+
+
+def test_recorded_packet_gives_the_bench_figures():
+    from conftest import FIXTURES
+    path = os.path.join(FIXTURES, "packet_tt_vin300.txt")
+    check_names(path, PACKET_VECTORS)
+    figures = packet_figures(read_wrdata(path, ["il", "mn_on", "gate"]), 1)
+    assert figures["ipk_ma"][0] == pytest.approx(4.88135, abs=1e-4)
+    assert -0.4 < figures["ioff_ma"][0] < 0.8
+    assert figures["starts"][0] < figures["turn_offs"][0] < figures["starts"][0] + 1.5e-6
+
+
+def test_recorded_packet_cut_before_turn_off_fails(tmp_path):
+    from conftest import FIXTURES
+    with open(os.path.join(FIXTURES, "packet_tt_vin300.txt")) as handle:
+        lines = handle.readlines()
+    cut = tmp_path / "packet.txt"
+    cut.write_text("".join(line for line in lines if line.startswith(" time") or float(line.split()[0]) < 0.9e-6))
+    with pytest.raises(MeasurementError):
+        packet_figures(read_wrdata(cut, ["il", "mn_on", "gate"]), 1)

@@ -123,9 +123,8 @@ def test_unreadable_values_fail(tmp_path):
         window_misses(path, "zero_current", 1, -0.4, 0.8)
 
 
-def test_limits_read_from_the_configuration(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[spec]]\nname = "zero_current"\nmin = -0.4\nmax = 0.8\n[[spec]]\nname = "other"\nmax = 1\n')
+def test_limits_read_from_the_configuration(case):
+    path = case("limits.toml")
     assert row_limits(str(path), "zero_current") == (-0.4, 0.8)
     with pytest.raises(MeasurementError):
         row_limits(str(path), "other")

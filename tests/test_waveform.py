@@ -39,27 +39,18 @@ def test_time_beyond_counts_both_signs():
     assert time_beyond(time, -values, 1.0) == pytest.approx(2.5)
 
 
-def test_read_wrdata(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text(" time v(a) v(b)\n 0 1 2\n 1 3 4\n 2 5 6\n")
+def test_read_wrdata(case):
+    path = case("wrdata", "two_columns.txt")
     columns = read_wrdata(path, ["a", "b"])
     assert list(columns["b"]) == [2, 4, 6]
     assert list(columns["time"]) == [0, 1, 2]
 
 
-@pytest.mark.parametrize("text", [
-    " time v(a) v(b)\n 0 1 2\n 1 3\n",
-    " time v(a)\n 0 1\n 1 3\n",
-    " time v(a) v(b)\n 0 1 2\n 1 nan 4\n",
-    " time v(a) v(b)\n 0 1 2\n 1 x 4\n",
-    " time v(a) v(b)\n",
-    " time v(a) v(b)\n 1 1 2\n 0 3 4\n",
-])
-def test_read_wrdata_refuses_garbled_files(tmp_path, text):
-    path = tmp_path / "run.txt"
-    path.write_text(text)
+@pytest.mark.parametrize("name", ["short_row", "missing_column", "not_a_number", "letter", "header_only",
+                                  "time_backwards"])
+def test_read_wrdata_refuses_garbled_files(case, name):
     with pytest.raises(MeasurementError):
-        read_wrdata(path, ["a", "b"])
+        read_wrdata(case("wrdata", f"{name}.txt"), ["a", "b"])
 
 
 def test_read_wrdata_missing_file(tmp_path):
@@ -67,25 +58,22 @@ def test_read_wrdata_missing_file(tmp_path):
         read_wrdata(tmp_path / "absent.txt", ["a"])
 
 
-def test_read_wrdata_checks_vector_names_in_order(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text(" time i(vbat) i(lcoil)\n 0 1 2\n 1 3 4\n")
+def test_read_wrdata_checks_vector_names_in_order(case):
+    path = case("wrdata", "currents.txt")
     columns = read_wrdata(path, ["ibat", "il"], ["i(vbat)", "i(lcoil)"])
     assert list(columns["il"]) == [2, 4]
     with pytest.raises(MeasurementError, match="i\\(vbat\\) for i\\(lcoil\\)"):
         read_wrdata(path, ["il", "ibat"], ["i(lcoil)", "i(vbat)"])
 
 
-def test_read_wrdata_needs_a_name_for_each_vector(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text(" time v(a) v(b)\n 0 1 2\n 1 3 4\n")
+def test_read_wrdata_needs_a_name_for_each_vector(case):
+    path = case("wrdata", "two_rows.txt")
     with pytest.raises(MeasurementError):
         read_wrdata(path, ["a", "b"], ["v(a)"])
 
 
-def test_read_wrdata_checks_the_run_length(tmp_path):
-    path = tmp_path / "run.txt"
-    path.write_text(" time v(a)\n 0 1\n 1e-6 3\n 2e-6 5\n")
+def test_read_wrdata_checks_the_run_length(case):
+    path = case("wrdata", "two_microseconds.txt")
     assert len(read_wrdata(path, ["a"], ["v(a)"], stop=2e-6)["a"]) == 3
     with pytest.raises(MeasurementError, match="before"):
         read_wrdata(path, ["a"], ["v(a)"], stop=3e-6)

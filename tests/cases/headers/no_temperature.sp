@@ -1,0 +1,2 @@
+* run
+.param vdd=1.95
