@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim noise flow clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim reset_codes noise flow clean
 
 all: rtl layout
 
@@ -108,6 +108,11 @@ production_trim: setup rtl extract
 	  -j $(PRODUCTION_JOBS) --out build/production > build/production.log 2>&1; grep -E "^row" build/production.log
 	$(PYTHON) -m harvester.production build/production/spec/values.csv signoff/production/production.toml \
 	  tt slow_cold fast_hot
+
+# one packet with CONTROL's reset codes at each corner
+reset_codes: setup rtl extract
+	signoff sim signoff/production/production.toml reset_codes --corner tt,slow_cold,fast_hot \
+	  --out build/reset_codes > build/reset_codes.log 2>&1; grep -E "^reset_codes" build/reset_codes.log
 
 sequencer:
 	sh benches/sequencer/run.sh

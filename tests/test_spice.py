@@ -138,3 +138,14 @@ def test_scaled_deck_is_the_one_run(tmp_path, monkeypatch):
     monkeypatch.setattr(spice.subprocess, "run", fake_ngspice)
     spice.run("* deck\n.control\ntran 10n 1u\nwrdata run.txt v(a)\n.endc\n.end\n", str(tmp_path), "run")
     assert "tran 5n 1u\n" in decks[0]
+
+
+def test_reset_codes_are_read_from_the_port(tmp_path):
+    from harvester.reset_codes_bench import reset_codes
+    assert reset_codes(os.path.join(spice.ROOT, "rtl", "serial_port.sv"))[0] in range(16)
+    port = tmp_path / "port.sv"
+    port.write_text("localparam logic [8:0] CONTROL_RESET = {1'b0, 4'd9, 4'd3};\n")
+    assert reset_codes(port) == (3, 9)
+    port.write_text("localparam logic [8:0] CONTROL_RESET = 9'h086;\n")
+    with pytest.raises(MeasurementError):
+        reset_codes(port)
