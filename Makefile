@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim reset_codes noise flow clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim reset_codes bench_times noise flow clean
 
 all: rtl layout
 
@@ -113,6 +113,11 @@ production_trim: setup rtl extract
 reset_codes: setup rtl extract
 	signoff sim signoff/production/production.toml reset_codes --corner tt,slow_cold,fast_hot \
 	  --out build/reset_codes > build/reset_codes.log 2>&1; grep -E "^reset_codes" build/reset_codes.log
+
+# CPU time of each bench at the three corners, for the README
+bench_times: setup rtl extract
+	JOBS=$(TIMES_JOBS) sh tools/bench_times.sh
+TIMES_JOBS ?= 4
 
 sequencer:
 	sh benches/sequencer/run.sh
