@@ -24,10 +24,10 @@ module serial_port (
 
   logic frame_start, frame_seen, frame_skip, frame_pending;
   logic [4:0] bit_count;
-  logic [23:0] shift_in;
+  logic [7:0] command;
+  logic [8:0] data;
   logic [15:0] shift_out;
-  logic [15:0] gray_meta, gray_sync;
-  logic [15:0] count_sync, snapshot, base, read_word;
+  logic [15:0] count_sync, base, read_word;
   logic [8:0] control;
   logic write;
   logic [6:0] address;
@@ -43,13 +43,16 @@ module serial_port (
     else frame_start <= ~frame_start;
 
   // receive
+  // Only the command byte and the nine data bits that CONTROL holds are kept.
   always_ff @(posedge sclk or negedge rst_n)
     if (!rst_n) begin
       frame_seen <= 1'b0;
       bit_count  <= 5'd0;
-      shift_in   <= 24'd0;
+      command    <= 8'd0;
+      data       <= 9'd0;
     end else if (!cs_n) begin
-      shift_in <= {shift_in[22:0], sdi};
+      data <= {data[7:0], sdi};
+      if (frame_pending || bit_count < 5'(COMMAND_BITS)) command <= {command[6:0], sdi};
       if (frame_pending) begin
         frame_seen <= frame_start ^ frame_skip;
         bit_count  <= 5'd1;
@@ -59,28 +62,19 @@ module serial_port (
     end
 
   // count into the sclk domain
-  // The Gray count moves one bit per packet and packets are far longer than two sclk
-  // periods, so the second stage always holds a count that existed. sclk runs only in
-  // frames, so the stages are refilled by the seventh edge, before the reply is loaded.
-  always_ff @(posedge sclk or negedge rst_n)
-    if (!rst_n) begin
-      gray_meta <= 16'd0;
-      gray_sync <= 16'd0;
-    end else begin
-      gray_meta <= count_gray;
-      gray_sync <= gray_meta;
-    end
-
+  // The Gray count is sampled into the output register on the falling edge before the reply
+  // and converted on the next one, so a metastable bit has a whole sclk period to settle.
+  // The count moves one bit per packet and packets are far longer than an sclk period, so
+  // the sample is a count that existed.
   function automatic logic [15:0] gray_to_binary(logic [15:0] gray);
     for (int i = 14; i >= 0; i--) gray[i] = gray[i] ^ gray[i+1];
     return gray;
   endfunction
 
-  assign count_sync = gray_to_binary(gray_sync);
+  assign count_sync = gray_to_binary(shift_out);
 
   // transmit
-  // the command is the low byte at the eighth edge
-  assign address = shift_in[6:0];
+  assign address = command[6:0];
 
   always_comb
     case (address)
@@ -89,27 +83,24 @@ module serial_port (
       default: read_word = 16'd0;
     endcase
 
+  // The reply rotates rather than shifts, so after the sixteen data bits it is back in place
+  // for the clear.
   always_ff @(negedge sclk or negedge rst_n)
-    if (!rst_n) begin
-      shift_out <= 16'd0;
-      snapshot  <= 16'd0;
-    end else if (!cs_n) begin
-      if (bit_count == 5'(COMMAND_BITS)) begin
-        shift_out <= read_word;
-        snapshot  <= count_sync;
-      end else begin
-        shift_out <= {shift_out[14:0], 1'b0};
-      end
+    if (!rst_n) shift_out <= 16'd0;
+    else if (!cs_n) begin
+      if (bit_count == 5'(COMMAND_BITS - 1)) shift_out <= count_gray;
+      else if (bit_count == 5'(COMMAND_BITS)) shift_out <= read_word;
+      else shift_out <= {shift_out[14:0], shift_out[15]};
     end
 
   assign sdo = shift_out[15];
 
   // commit
   // A frame (write bit, 7-bit address, 16 data bits) takes effect when cs_n rises after
-  // exactly 24 bits, so a frame cut short or run long changes nothing. Clearing moves the
-  // base to the count that the frame reported, so a packet that ended during the read is
+  // exactly 24 bits, so a frame cut short or run long changes nothing. Clearing adds the
+  // count that the frame reported to the base, so a packet that ended during the read is
   // reported by the next one.
-  assign write = shift_in[23];
+  assign write = command[7];
 
   always_ff @(posedge cs_n or negedge rst_n)
     if (!rst_n) begin
@@ -119,8 +110,8 @@ module serial_port (
     end else if (frame_pending) begin
       frame_skip <= frame_start ^ frame_seen;
     end else if (bit_count == 5'(FRAME_BITS)) begin
-      if (write && shift_in[22:16] == CONTROL) control <= shift_in[8:0];
-      if (!write && shift_in[22:16] == PACKETS_CLEAR) base <= snapshot;
+      if (write && address == CONTROL) control <= data;
+      if (!write && address == PACKETS_CLEAR) base <= base + shift_out;
     end
 
   assign ton_trim = control[3:0];
