@@ -283,6 +283,19 @@ module sequencer_tb;
     end
   endtask
 
+  // mp as its driver sees it, opened by ZERO whatever the sequencer says
+  task automatic expect_mp_open(string name);
+    #(SETTLE);
+    if (mp_on && !zero) begin
+      failures++;
+      $display("FAIL %0t %s: mp conducts", $time, name);
+    end
+    if (mn_on) begin
+      failures++;
+      $display("FAIL %0t %s: mn conducts", $time, name);
+    end
+  endtask
+
   task automatic expect_trims(string name, logic [3:0] ton, logic [3:0] zcd);
     if (ton_trim !== ton || zcd_trim !== zcd) begin
       failures++;
@@ -639,6 +652,104 @@ module sequencer_tb;
     set_zero(1'b1);
     expect_state("zero ends drain", IDLE);
     set_zero(1'b0);
+
+    // ZERO and the sequencer's state in disagreement
+    // ZERO opens mp in its driver before the sequencer answers, so these cases check that the
+    // sequencer then leaves both switches open and starts nothing of its own.
+    packets_before = packets;
+    set_fire(1'b1);
+    wait (mn_on);
+    set_fire(1'b0);
+    set_done(1'b1);
+    wait (zcd_arm);
+    set_zero(1'b1);
+    expect_mp_open("ZERO at the start of the drain");
+    expect_state("ZERO at the start of the drain", IDLE);
+    set_done(1'b0);
+    set_zero(1'b0);
+    #500;
+    expect_count("packets after ZERO at the start of the drain", packets - packets_before, 1);
+
+    packets_before = packets;
+    set_fire(1'b1);
+    wait (mn_on);
+    set_done(1'b1);
+    wait (zcd_arm);
+    set_done(1'b0);
+    set_zero(1'b1);
+    expect_mp_open("ZERO at the start of the drain with fire high");
+    expect_state("ZERO at the start of the drain with fire high", HOLDOFF);
+    set_zero(1'b0);
+    set_fire(1'b0);
+    expect_state("holdoff after an early ZERO ended by fire", IDLE);
+    #500;
+    expect_count("packets after an early ZERO with fire high", packets - packets_before, 1);
+
+    packets_before = packets;
+    set_fire(1'b1);
+    wait (mn_on);
+    set_fire(1'b0);
+    set_zero(1'b1);
+    expect_state("ZERO rising in energize", ENERGIZE);
+    set_done(1'b1);
+    expect_state("drain entered with ZERO high", DRAIN);
+    expect_mp_open("drain entered with ZERO high");
+    set_done(1'b0);
+    #500;
+    expect_state("drain held while ZERO stays high", DRAIN);
+    expect_mp_open("drain held while ZERO stays high");
+    set_zero(1'b0);
+    set_zero(1'b1);
+    expect_state("drain ended by a second rise of ZERO", IDLE);
+    set_zero(1'b0);
+    #500;
+    expect_count("packets with ZERO high through energize", packets - packets_before, 1);
+
+    packets_before = packets;
+    set_fire(1'b1);
+    wait (mn_on);
+    set_done(1'b1);
+    wait (zcd_arm);
+    set_done(1'b0);
+    set_fire(1'b0);
+    bench_slot();
+    rst_n = 1'b0;
+    set_zero(1'b1);
+    expect_state("ZERO after a reset in the drain", IDLE);
+    bench_slot();
+    rst_n = 1'b1;
+    expect_state("ZERO high at the release of a reset", IDLE);
+    set_zero(1'b0);
+    set_zero(1'b1);
+    expect_state("ZERO after the release of a reset", IDLE);
+    set_zero(1'b0);
+    spi_write(CONTROL, EN | 16'h0086);
+    #500;
+    expect_count("packets after a late ZERO", packets - packets_before, 1);
+
+    packets_before = packets;
+    set_fire(1'b1);
+    wait (mn_on);
+    set_done(1'b1);
+    wait (zcd_arm);
+    set_done(1'b0);
+    set_zero(1'b1);
+    set_zero(1'b0);
+    expect_state("holdoff before ZERO with ARM low", HOLDOFF);
+    repeat (3) begin
+      set_zero(1'b1);
+      expect_state("ZERO with ARM low in the holdoff", HOLDOFF);
+      set_zero(1'b0);
+    end
+    set_fire(1'b0);
+    expect_state("holdoff ended after ZERO with ARM low", IDLE);
+    repeat (3) begin
+      set_zero(1'b1);
+      expect_state("ZERO with ARM low while idle", IDLE);
+      set_zero(1'b0);
+    end
+    #500;
+    expect_count("packets with ZERO while ARM is low", packets - packets_before, 1);
     analog_on = 1'b1;
     #100;
 
