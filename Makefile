@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim noise flow clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim noise flow logic_delay clean
 
 all: rtl layout
 
@@ -14,13 +14,16 @@ rtl: build/rtl/sequencer.so
 # The sequencer runs in ngspice through Verilator, whose d_cosim shim calls the model in the
 # simulator's own thread. --x-initial-edge gives the reset edge at time zero that Icarus sees as
 # X to 0. vlnggen stops before its link step here, so the shared library is linked below.
+# The library is linked under a temporary name and moved into place, because a run that loads
+# it while it is written can read a broken file.
 build/rtl/sequencer.so: rtl/sequencer.sv rtl/packet_counter.sv rtl/sequencer_cosim.sv
 	rm -rf build/rtl/verilator
 	mkdir -p build/rtl/verilator
 	cd build/rtl/verilator && ngspice -b vlnggen -- --x-initial-edge --top-module sequencer_cosim \
 	  $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	cd build/rtl/verilator/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
-	  Vlng__ALL.a -pthread -latomic -o $(abspath $@)
+	  Vlng__ALL.a -pthread -latomic -o $(abspath $@).tmp
+	mv -f $@.tmp $@
 
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/*.py))
 
@@ -117,6 +120,11 @@ noise:
 
 flow:
 	sh flow/bench.sh
+
+# the analog decks' logic delay from the SDF files of the last make flow
+logic_delay:
+	$(PYTHON) -m harvester.logic_delay table build/flow/delay \
+	  "$$(sed -n 's/^enable_source = //p' build/flow/timing_slow.log)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -27,6 +27,9 @@ JUNCTION_N = 2
 
 GATE = "v(xh.gp)"
 
+# the logic's outputs and ZERO, kept so that a lost command can be traced
+COMMANDS = "v(xh.mn_on) v(xh.mp_on) v(xh.start) v(xh.zcd_en) v(xh.zcd_arm) v(xh.damp) v(xh.zero)"
+
 # the run stops this long after the last turn-off that is measured
 STOP_DELAY = 20e-9
 
@@ -92,10 +95,11 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, st
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save {vectors} v(stop_flag)",
+        f"save {vectors} {COMMANDS} v(stop_flag)",
         "stop when v(stop_flag) > 0.5",
         f"tran {step:.4g} {stop:.6g}",
         f"wrdata packets.txt {vectors}",
+        f"wrdata commands.txt {COMMANDS}",
         ".endc",
         ".end",
         "",

@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 
+from harvester import cosim
 from harvester.waveform import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -97,7 +98,8 @@ def run(deck_text, folder, name, transient=True):
 
     Every file that the deck writes is removed first, so a run that dies early leaves no
     earlier run's vectors behind to be read as its own. A transient deck has its step scaled,
-    and a deck of operating points alone has none to scale.
+    and a deck of operating points alone has none to scale. A co-simulation that did not run
+    fails the run, and the hash of each library that the deck names is kept beside it.
     """
     if transient:
         deck_text = scale_steps(deck_text, step_scale())
@@ -108,12 +110,20 @@ def run(deck_text, folder, name, transient=True):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(deck_text)
+    libraries = cosim.libraries(deck_text)
+    missing = [library for library in libraries if not os.path.exists(library)]
+    if not missing:
+        cosim.record(folder, libraries)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
     if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
         raise MeasurementError(f"ngspice failed on {path}; see {name}.log")
+    # ngspice runs on with the logic's outputs at zero when its library does not load
+    cosim.check(log, f"{name}.log")
+    if missing:
+        raise MeasurementError(f"no co-simulation library {missing[0]}")
     for output in outputs(deck_text):
         if not os.path.exists(os.path.join(folder, output)):
             raise MeasurementError(f"{path} wrote no {output}")
