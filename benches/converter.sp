@@ -2,7 +2,8 @@
 * The deck that includes it supplies the cell at vin, RST_N at rst_n, and the parameters
 * ton_code, zcd_code, vref, en_start and en_width.
 .include $ROOT/circuits/harvester.sp
-.model sequencer_cosim d_cosim simulation="$ROOT/build/rtl/sequencer.so"
+.include $ROOT/tables/logic_delay.sp
+.model sequencer_cosim d_cosim simulation="$ROOT/build/rtl/sequencer.so" delay={logic_delay}
 
 * battery
 vbat bat 0 {vdd}

@@ -1,6 +1,7 @@
 * power-up: VBAT ramp with the cell lit and RST_N held low, then released
 .include $ROOT/circuits/harvester.sp
-.model sequencer_cosim d_cosim simulation="$ROOT/build/rtl/sequencer.so"
+.include $ROOT/tables/logic_delay.sp
+.model sequencer_cosim d_cosim simulation="$ROOT/build/rtl/sequencer.so" delay={logic_delay}
 .param ton_code=6 zcd_code=8
 .param release={10u * min(1.6 / vdd, 1) + 200u}
 

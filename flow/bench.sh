@@ -33,21 +33,41 @@ figure route_violations "$violations"
 
 # timing, one corner at a time
 # The setup slack includes the set_max_delay bounds, so the 2 ns event budget is part of it.
+# Slack and the gate-level delays come from the slow and fast corners, and the event-to-switch
+# delays of the analog runs from every Liberty corner that one of them is taken from.
 rm -f "$work"/*.sdf "$work/harvester_logic.v"
-for corner in slow fast; do
+rm -rf "$work/delay"
+mkdir -p "$work/delay"
+for corner in slow fast ss_n40C_1v60 tt_025C_1v80 ff_100C_1v95; do
   case $corner in
-    slow) liberty=$cells/lib/sky130_fd_sc_hd__ss_100C_1v60.lib ;;
-    fast) liberty=$cells/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
+    slow) library=ss_100C_1v60 ;;
+    fast) library=ff_n40C_1v95 ;;
+    *) library=$corner ;;
   esac
-  FLOW_LIBERTY=$liberty FLOW_RESULTS=$results FLOW_SDC=$root/flow/constraint.sdc \
-    FLOW_SDF=$work/$corner.sdf FLOW_NETLIST=$work/harvester_logic.v \
+  FLOW_LIBERTY=$cells/lib/sky130_fd_sc_hd__$library.lib FLOW_RESULTS=$results FLOW_SDC=$root/flow/constraint.sdc \
+    FLOW_SDF=$work/$corner.sdf FLOW_NETLIST=$work/harvester_logic.v FLOW_DELAY_SDF=$work/delay/$library.sdf \
     openroad -no_init -exit "$root/flow/sta.tcl" > "$work/timing_$corner.log" 2>&1 ||
     fail "timing at the $corner corner failed, see $work/timing_$corner.log"
-  for check in setup hold; do
-    slack=$(sed -n "s/^${check}_slack = \(-\{0,1\}[0-9.]*\)\$/\1/p" "$work/timing_$corner.log")
-    figure "${check}_slack_${corner}_ns" "$slack"
-  done
+  case $corner in
+    slow|fast)
+      for check in setup hold; do
+        slack=$(sed -n "s/^${check}_slack = \(-\{0,1\}[0-9.]*\)\$/\1/p" "$work/timing_$corner.log")
+        figure "${check}_slack_${corner}_ns" "$slack"
+      done ;;
+    *) rm -f "$work/$corner.sdf" ;;
+  esac
 done
+
+# event-to-switch delays against the table that the analog decks read
+enable=$(sed -n 's/^enable_source = //p' "$work/timing_slow.log")
+if [ -z "$enable" ]; then
+  fail "no enable source in $work/timing_slow.log"
+elif ! delays=$(cd "$root" && python3 -m harvester.logic_delay figures "$work/delay" "$enable"); then
+  fail "event-to-switch delays could not be measured"
+else
+  figures="$figures$delays
+"
+fi
 
 # gate-level runs
 total=0

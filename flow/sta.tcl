@@ -43,6 +43,21 @@ foreach inst [$block getInsts] {
 }
 write_sdf -divider . -include_typ -digits 4 $::env(FLOW_SDF)
 
+# whole delays for the event-to-switch search, and the pin where en enters the sequencer
+if {[info exists ::env(FLOW_DELAY_SDF)]} {
+  file copy -force $::env(FLOW_SDF) $::env(FLOW_DELAY_SDF)
+  set enable [$block findNet core.en]
+  if {$enable eq "NULL"} {
+    puts "no net core.en"
+    exit 1
+  }
+  foreach iterm [$enable getITerms] {
+    if {[$iterm getIoType] eq "OUTPUT"} {
+      puts "enable_source = [[$iterm getInst] getName].[[$iterm getMTerm] getName]"
+    }
+  }
+}
+
 # Icarus reads the typical value of each triple, which the operating condition lines lack,
 # and it cannot put a wire delay on a net that is also an output port. Those lines are
 # dropped, and the largest wire delay left out is reported.
