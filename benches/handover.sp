@@ -23,7 +23,7 @@ xbmn mn_ext 0 0 vbat vbat mn_on sky130_fd_sc_hd__buf_2
 xbmp mp_ext 0 0 vbat vbat mp_on sky130_fd_sc_hd__buf_2
 xbdamp damp_ext 0 0 vbat vbat damp sky130_fd_sc_hd__buf_2
 
-xdrive lx vin vbat 0 mn_on mp_on damp gn gp power_driver
+xdrive lx vin vbat 0 mn_on mp_on 0 damp gn gp power_driver
 xstage lx vbat 0 gn gp power_stage
 * the detector's sense switch and replica on MP's gate
 cgp_load gp 0 5f

@@ -11,7 +11,7 @@ xhyst VIN VREF VBAT VSS ib_hyst fire hysteretic
 xontime VIN VBAT VSS ib_ontime start_b done TON_TRIM3 TON_TRIM2 TON_TRIM1 TON_TRIM0 ontime
 xzcd LX VBAT VSS ib_zcd zcd_en_b gp zcd_gp_b zcd_a zcd_b zcd_s zcd_r zcd
 xzcd_decision VBAT VSS ib_zcd zcd_arm_b zero ZCD_TRIM3 ZCD_TRIM2 ZCD_TRIM1 ZCD_TRIM0 gp zcd_gp_b zcd_a zcd_b zcd_s zcd_r zcd_decision
-xdrive LX VIN VBAT VSS mn_on_b mp_on_b damp_b gn gp power_driver
+xdrive LX VIN VBAT VSS mn_on_b mp_on_b zero damp_b gn gp power_driver
 xstage LX VBAT VSS gn gp power_stage
 
 * comparator outputs and pins into the logic

@@ -1,4 +1,4 @@
-.subckt power_driver LX VIN VBAT VSS MN_ON MP_ON DAMP GN GP
+.subckt power_driver LX VIN VBAT VSS MN_ON MP_ON ZERO DAMP GN GP
 
 * mn chain
 * fanout 4 stages, about 42 and 60 ps each at tt (inverter delay table, wn 4 to 32)
@@ -20,11 +20,18 @@ xs1p gp_b GP VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.5
 xs1n gp_b GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * mp chain
-* nand gate: the mp gate only falls once gn_b is high (mn gate low)
+* ZERO opens mp here, ahead of the sequencer, so no logic sits between the detector's decision
+* and the gate. The sequencer's mp_on follows and falls before ARM clears ZERO.
+xz1p zero_b ZERO VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xz1n zero_b ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* nand gate: the mp gate only falls once gn_b is high (mn gate low) and ZERO is low
+* three nmos in series at w=9 pull down as a two-input nand at w=6 would
 xp1p1 p_nand MP_ON VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp1p2 p_nand gn_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1n1 p_nand MP_ON p_nand_mid VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp1n2 p_nand_mid gn_b VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1p3 p_nand zero_b VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp1n1 p_nand MP_ON p_nand_mid VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1n2 p_nand_mid gn_b p_nand_low VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp1n3 p_nand_low zero_b VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 * taper 4 towards the 1.2 pF gate
 xp2p p_mid p_nand VBAT VBAT sky130_fd_pr__pfet_01v8 w=32 l=0.18 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xp2n p_mid p_nand VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

@@ -162,7 +162,7 @@ def chain_charge(folder, header_text, netlist, timing):
         f"vin_source vin 0 {model.REFERENCE_VIN}",
         f"lcoil vin lmid {model.INDUCTANCE}",
         f"rcoil lmid lx {model.INDUCTOR_RESISTANCE}",
-        "xdrive lx vin drive 0 mn_on_b mp_on_b damp_b gn gp power_driver",
+        "xdrive lx vin drive 0 mn_on_b mp_on_b 0 damp_b gn gp power_driver",
         "xstage lx vbat 0 gn gp power_stage",
         logic_wave("vmn", "mn_on", [(on, 1), (handover, 0)]),
         logic_wave("vmp", "mp_on", [(handover, 1), (off, 0)]),

@@ -28,7 +28,7 @@ vil lsense lx 0
 * blocks, each supply through its own ammeter
 vips vbat vbat_ps 0
 viz vbat vbat_z 0
-xdrive lx vin vbat_ps 0 mn_on mp_on damp gn gp power_driver
+xdrive lx vin vbat_ps 0 mn_on mp_on zero damp gn gp power_driver
 xps lx vbat_ps 0 gn gp power_stage
 xz lx vbat_z 0 ibias en gp gp_b za zb zs zr zcd
 xzd vbat_z 0 ibias arm zero trim3 trim2 trim1 trim0 gp gp_b za zb zs zr zcd_decision
