@@ -22,8 +22,10 @@ xs1n gp_b GP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 * mp chain
 * ZERO opens mp here, ahead of the sequencer, so no logic sits between the detector's decision
 * and the gate. The sequencer's mp_on follows and falls before ARM clears ZERO.
-xz1p zero_b ZERO VBAT VBAT sky130_fd_pr__pfet_01v8 w=3 l=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xz1n zero_b ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* The weak long nmos slows the fall of zero_b by about 0.4 ns at fast_hot, which keeps the
+* decision delay above 7 ns there.
+xz1p zero_b ZERO VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xz1n zero_b ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nand gate: the mp gate only falls once gn_b is high (mn gate low) and ZERO is low
 * three nmos in series at w=9 pull down as a two-input nand at w=6 would
 xp1p1 p_nand MP_ON VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
