@@ -9,7 +9,7 @@ all: rtl layout
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-rtl: build/rtl/sequencer.so
+rtl: build/rtl/sequencer.so build/rtl/harvester_logic.so
 
 # The sequencer runs in ngspice through Verilator, whose d_cosim shim calls the model in the
 # simulator's own thread. --x-initial-edge gives the reset edge at time zero that Icarus sees as
@@ -22,6 +22,18 @@ build/rtl/sequencer.so: rtl/sequencer.sv rtl/packet_counter.sv rtl/sequencer_cos
 	cd build/rtl/verilator && ngspice -b vlnggen -- --x-initial-edge --top-module sequencer_cosim \
 	  $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	cd build/rtl/verilator/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
+	  Vlng__ALL.a -pthread -latomic -o $(abspath $@).tmp
+	mv -f $@.tmp $@
+
+# the logic top with its serial port, for the top level's own bench
+LOGIC_SOURCES := rtl/sequencer.sv rtl/packet_counter.sv rtl/serial_port.sv rtl/harvester_logic.sv \
+  rtl/harvester_logic_cosim.sv
+build/rtl/harvester_logic.so: $(LOGIC_SOURCES)
+	rm -rf build/rtl/verilator_top
+	mkdir -p build/rtl/verilator_top
+	cd build/rtl/verilator_top && ngspice -b vlnggen -- --x-initial-edge --top-module harvester_logic_cosim \
+	  $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd build/rtl/verilator_top/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
 	  Vlng__ALL.a -pthread -latomic -o $(abspath $@).tmp
 	mv -f $@.tmp $@
 
