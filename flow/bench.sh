@@ -33,29 +33,45 @@ figure route_violations "$violations"
 
 # timing, one corner at a time
 # The setup slack includes the set_max_delay bounds, so the 2 ns event budget is part of it.
-# Slack and the gate-level delays come from the slow and fast corners, and the event-to-switch
-# delays of the analog runs from every Liberty corner that one of them is taken from.
+# Each of slow and fast is timed at both temperatures of its Liberty files, and its slack is the
+# worse of the two. The gate-level runs use the SDF of ss at -40 C and ff at -40 C, and the
+# event-to-switch delays of the analog runs come from every corner.
 rm -f "$work"/*.sdf "$work/harvester_logic.v"
 rm -rf "$work/delay"
 mkdir -p "$work/delay"
-for corner in slow fast ss_n40C_1v60 tt_025C_1v80 ff_100C_1v95; do
+for corner in slow slow_hot tt fast fast_hot; do
   case $corner in
-    slow) library=ss_100C_1v60 ;;
+    slow) library=ss_n40C_1v60 ;;
+    slow_hot) library=ss_100C_1v60 ;;
+    tt) library=tt_025C_1v80 ;;
     fast) library=ff_n40C_1v95 ;;
-    *) library=$corner ;;
+    fast_hot) library=ff_100C_1v95 ;;
   esac
   FLOW_LIBERTY=$cells/lib/sky130_fd_sc_hd__$library.lib FLOW_RESULTS=$results FLOW_SDC=$root/flow/constraint.sdc \
     FLOW_SDF=$work/$corner.sdf FLOW_NETLIST=$work/harvester_logic.v FLOW_DELAY_SDF=$work/delay/$library.sdf \
     openroad -no_init -exit "$root/flow/sta.tcl" > "$work/timing_$corner.log" 2>&1 ||
     fail "timing at the $corner corner failed, see $work/timing_$corner.log"
   case $corner in
-    slow|fast)
-      for check in setup hold; do
-        slack=$(sed -n "s/^${check}_slack = \(-\{0,1\}[0-9.]*\)\$/\1/p" "$work/timing_$corner.log")
-        figure "${check}_slack_${corner}_ns" "$slack"
-      done ;;
+    slow|fast) ;;
     *) rm -f "$work/$corner.sdf" ;;
   esac
+done
+
+for group in slow fast; do
+  for check in setup hold; do
+    worst=""
+    for corner in $group ${group}_hot; do
+      slack=$(sed -n "s/^${check}_slack = \(-\{0,1\}[0-9.]*\)\$/\1/p" "$work/timing_$corner.log")
+      case $slack in
+        ''|*[!0-9.-]*) worst=unread; break ;;
+      esac
+      if [ -z "$worst" ] || awk -v a="$slack" -v b="$worst" 'BEGIN { exit !(a < b) }'; then
+        worst=$slack
+      fi
+    done
+    [ "$worst" = unread ] && worst=""
+    figure "${check}_slack_${group}_ns" "$worst"
+  done
 done
 
 # event-to-switch delays against the table that the analog decks read
