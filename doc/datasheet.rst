@@ -1,13 +1,20 @@
 Photovoltaic harvesting boost converter
 =======================================
 
-The converter charges a 1.6 to 1.95 V battery from a single on-chip N-well photovoltaic cell at
-0.3 to 0.5 V. It transfers energy in packets of fixed 5 mA peak inductor current through an
+The converter charges a 1.6 to 1.95 V battery from a photovoltaic source at 0.3 to 0.5 V above
+VSS. It transfers energy in packets of fixed 5 mA peak inductor current through an
 external 47 uH inductor and regulates the cell near a 0.40 V target by starting one packet each
 time the cell voltage rises above it. The packet rate follows the cell power (about 63 kHz at
 50 uW) while the loss of each packet stays the same, so the efficiency holds across cell power
 until the idle current takes over at a few microwatts. A serial port sets the trims and the
 enable, and reads a packet counter that meters the harvested energy.
+
+The source must sit above VSS: a floating cell, or any 0.3 to 0.5 V source whose return is VSS.
+An on-chip N-well-in-substrate cell cannot be connected. Its anode is the substrate, so a lit
+cell holds its N-well 0.3 to 0.5 V below VSS, where MN's drain junction and channel would
+conduct more than the cell's whole photocurrent (46 uA at tt and 199 uA at fast_hot with MN's
+gate at VSS, extracted power stage). That cell needs an inverting packet converter referenced to
+the substrate, with the same control, which is not part of this release.
 
 Every transistor-level figure below comes from ngspice with the SKY130 models and the logic
 co-simulated through Verilator, in the whole ``signoff run`` of the project's configurations
@@ -106,7 +113,7 @@ Pins
      - serial port clock, data in and frame select
    * - SDO
      - output
-     - serial port data out, always driven
+     - serial port data out, driven at all times
 
 Logic levels are VSS and VBAT. RST_N must be held low for 200 us after VBAT reaches 1.6 V, so
 that the bias, the on-time amplifier and its threshold have settled before the first packet
@@ -122,8 +129,14 @@ Serial port
 A frame is 24 bits, most significant first: a write bit, a 7-bit address and 16 data bits.
 SDI is sampled on the rising edge of SCLK and SDO changes on the falling edge (mode 0). A frame
 takes effect when CS_N rises after exactly 24 bits, so a shorter or longer frame, or CS_N
-raised mid-word, changes nothing. SDO shifts out the addressed register in the 16 data bits.
-CS_N must move at least 50 ns away from any SCLK edge.
+raised mid-word, changes nothing. SDO shifts out the addressed register in the 16 data bits
+and carries no meaning during the command byte. CS_N must move at least 50 ns away from any SCLK
+edge.
+
+SDO is driven by a kit buffer (sky130_fd_sc_hd__buf_4) between VSS and VBAT whether CS_N is high
+or low. It cannot share a line with another device's data output, so a host that reads several
+devices on one line needs a buffer with an enable, or a line for each device. Every logic pin
+switches between VSS and VBAT, so a host at another supply needs level shifters.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +163,8 @@ CS_N must move at least 50 ns away from any SCLK edge.
      - 0
 
 Other addresses read as zero and ignore writes. The count runs on the packet events, and the
-port reads a Gray-coded copy through a two-stage synchronizer. A clear moves the count's base to
+port samples its Gray-coded copy on the falling SCLK edge before the reply and converts it on
+the next one, so a metastable bit has a whole SCLK period to settle. A clear moves the count's base to
 the value that the frame reported, so a packet that ends while the reply is shifted out is
 reported by the next read. The count wraps at 65536 packets, about 1 s at 50 uW, so it must
 be read at least that often.
