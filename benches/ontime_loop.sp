@@ -22,7 +22,7 @@ xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=
 
 * loop broken between the top of RT and the amplifier input
 * The inductor closes the loop for the operating point and opens it above 1 Hz.
-xsource vin sense force rampout vbat 0 ibias ontime_source
+xsource vin sense force rampout vbat 0 ibias gate ontime_source
 lbreak force sense 1e9
 cinject sense test 1
 vtest test 0 dc 0 ac 1

@@ -1,23 +1,21 @@
 * ramp current source
 * SENSE is the amplifier input and FORCE the top of RT. They are joined in ontime
 * and kept apart here so that the loop can be broken in its own testbench.
-.subckt ontime_source VIN SENSE FORCE RAMPOUT VBAT VSS BIAS
+.subckt ontime_source VIN SENSE FORCE RAMPOUT VBAT VSS BIAS OUT
 
 * bias diode
-* 5 units of 10 na at l=2: vsg 0.86 v, below the table's 0.90 v for 6.5 na/um (pfet table, l=2)
-* because a 1 um pfet carries more current per um than the table's 5 um one. Every copy uses
-* the same unit width for that reason.
-xmbias BIAS BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 5 units of 10 na, 2/4 for matching at the same vsg as a 1/2 unit. Every copy uses the same unit.
+xmbias BIAS BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * amplifier tail
 * 20 na, 2 of the 5 units of the bias diode
-xmtail tail BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtail tail BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* l=0.15 for its low threshold: vsg 0.36 v at 2.5 na/um (pfet table, l=0.15 vgs 0.40 gives 11 na/um),
-* so the tail keeps 0.5 v at vin 0.5 v and vbat 1.6 v, slow and cold
-xminm left SENSE tail VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xminp right VIN tail VBAT sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l=0.15 for its low threshold, so the tail keeps 0.5 v at vin 0.5 v and vbat 1.6 v, slow and
+* cold. 36 um for an offset of about 6 mv sigma at 0.28 na/um.
+xminm left SENSE tail VBAT sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xminp right VIN tail VBAT sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * nmos loads and mirrors
 * 10 na at 1.25 na/um, l=1: vgs about 0.37 v, gm/gds 140 (nfet table, l=1 vgs 0.36)
@@ -27,10 +25,10 @@ xmsink OUT left VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xmturn turn right VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos output mirror
-* 10 na at 24 na/um, l=2: vsg 0.85 v, near the force device's 0.93 v, so the two nmos mirror
-* outputs see nearly equal vds (pfet table, l=2 vgs 0.96 gives 19 na/um)
-xmturnd turn turn VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmsource OUT turn VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 10 na at 8 na/um, l=6: vsg near the force device's, so the two nmos mirror outputs see
+* nearly equal vds
+xmturnd turn turn VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.26 l=6 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xmsource OUT turn VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.26 l=6 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * dominant pole
 * 2 pf to vbat puts the unity-gain frequency at 70 to 100 khz, below the pole of RT, and
@@ -38,9 +36,9 @@ xmsource OUT turn VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 xcout OUT VBAT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * force device and its tenfold copy
-* 100 na at 67 na/um, l=1: vsg 0.93 v, gm/id 17, gm/gds 530 (pfet table, l=1 vgs 0.98 gives 80 na/um)
-xmforce fdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmcopy cdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.5 l=1 m=10 mult=10 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 100 na at 17 na/um, l=4: 24 um^2 each for matching, at the current density of a 1.5/1 device
+xmforce fdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcopy cdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=4 m=10 mult=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * cascodes from the bias pin
 * l=0.15 for its low threshold: vsg 0.60 v at 100 na (pfet table, l=0.15 vgs 0.64 gives 0.37 ua/um),
@@ -64,7 +62,7 @@ xrt8 rt7 VSS VSS sky130_fd_pr__res_high_po_0p35 l=500
 .subckt ontime VIN VBAT VSS IBIAS START DONE TRIM3 TRIM2 TRIM1 TRIM0
 
 * ramp current
-xsource VIN vr vr rampout VBAT VSS IBIAS ontime_source
+xsource VIN vr vr rampout VBAT VSS IBIAS gate ontime_source
 
 * threshold
 * The bias current is ptat over its own res_high_po resistor, so its product with RV is ptat
@@ -73,7 +71,7 @@ xsource VIN vr vr rampout VBAT VSS IBIAS ontime_source
 * that. The diode alone shifts vth with process, by +1.7% at ss and -1.5% at ff (0.656, 0.645
 * and 0.636 v at 27 C and 1.8 v), so the trim covers that shift on top of RT and CT.
 * 50 na copy of the bias diode
-xmvth vth IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvth vth IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 9 segments of RT's own size, 4.49 mohm
 xrv1 vth rv1 VSS sky130_fd_pr__res_high_po_0p35 l=500
 xrv2 rv1 rv2 VSS sky130_fd_pr__res_high_po_0p35 l=500
@@ -96,6 +94,16 @@ xmstartbp startb START VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 
 xmstartdn startd startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmstartdp startd startb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
+* copy charge return
+* When the ramp switch closes, the copy goes from triode at zero current to saturation, and its
+* long channel gives up about 30 fC to its gate, in proportion to the ramp current. Uncorrected,
+* that raises the ramp current by a quarter for the whole on-time. xcreturn returns the fixed
+* part from the START swing and xcreturnv the part that follows vin, from a swing of vin.
+xcreturn gate startd sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
+xcreturnv gate rvin sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
+xmrvinon rvin startd VIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrvinoff rvin startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * ramp switch and reset
 * Both are minimum nfets with opposite gates, so their channel charges into the ramp partly cancel.
 xmswitch rampout startd ramp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -103,46 +111,41 @@ xmswitch rampout startd ramp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 xmreset ramp startb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CT array
-* Fixed part and trim bits are one 4.73 um square unit cell (47.8 fF at tt, 5% of CT at
-* code 6), so the unit's edge capacitance scales with the code at every process. Codes 0 and
-* 15 give 0.70 and 1.45 times the capacitance at code 6.
-* fixed part, 14 units
-xct1 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct2 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct3 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct4 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct5 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct6 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct7 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct8 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct9 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct10 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct11 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct12 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct13 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xct14 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
+* Fixed part and trim bits are one 5.79 um square unit cell (72 fF at tt, 7% of CT at code 6),
+* so the unit's edge capacitance scales with the code at every process. Codes 0 and 15 give 0.57
+* and 1.64 times the capacitance at code 6, which leaves a code spare at each end for three
+* sigma of mismatch from ss to ff.
+* fixed part, 8 units
+xct1 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xct2 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xct3 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xct4 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xct5 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xct6 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xct7 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xct8 ramp VSS sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
 
 * trim bits of 1, 2, 4 and 8 units
-* switches: 3 kohm at most, 1 ns with the largest bit
-xctrim0_1 ramp bottom0 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim1_1 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim1_2 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim2_1 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim2_2 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim2_3 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim2_4 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_1 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_2 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_3 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_4 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_5 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_6 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_7 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xctrim3_8 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73
-xmtrim0 bottom0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtrim1 bottom1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmtrim2 bottom2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmtrim3 bottom3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* switches: 2 kohm at most, 1.5 ns with the largest bit
+xctrim0_1 ramp bottom0 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim1_1 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim1_2 ramp bottom1 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim2_1 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim2_2 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim2_3 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim2_4 ramp bottom2 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_1 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_2 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_3 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_4 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_5 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_6 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_7 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xctrim3_8 ramp bottom3 sky130_fd_pr__cap_mim_m3_1 w=5.79 l=5.79
+xmtrim0 bottom0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmtrim1 bottom1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmtrim2 bottom2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmtrim3 bottom3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * comparator bias
 * The comparator runs only while START is high. Its current comes from a resistor rather than

@@ -35,7 +35,7 @@ RESIDUAL_TARGET_MA = 0.2
 ONTIME_START = 6
 DETECTOR_START = 8
 # expected change of each estimate for one code
-ONTIME_STEP_MA = 0.24
+ONTIME_STEP_MA = 0.36
 DETECTOR_STEP_MA = -0.16
 CODES = 16
 

@@ -27,7 +27,7 @@ STEP = 1e-9
 DECISION_STEP = 0.5e-9
 
 # relative change of the peak current for one on-time code
-ONTIME_STEP = 0.048
+ONTIME_STEP = 0.071
 
 # The decision delay runs from b falling through a, the last time before ZERO rises, to MP's gate
 # at half VBAT. With mismatch the second stage's own offset moves that crossing, so the figure is

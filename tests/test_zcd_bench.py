@@ -78,8 +78,8 @@ def test_trim_search_runs_no_code_twice(monkeypatch):
     assert len(runs) == len(set(runs)) <= 2
 
 
-@pytest.mark.parametrize("ipk, code, target, expected", [(5.0, 6, 5.0, 6), (3.72, 6, 5.0, 13), (6.4, 6, 5.0, 1),
-                                                          (5.0, 13, 4.25, 10), (2.0, 6, 5.0, 15)])
+@pytest.mark.parametrize("ipk, code, target, expected", [(5.0, 6, 5.0, 6), (3.72, 6, 5.0, 11), (6.4, 6, 5.0, 3),
+                                                          (5.0, 13, 4.25, 11), (2.0, 6, 5.0, 15)])
 def test_ontime_prediction(ipk, code, target, expected):
     assert ontime_for(ipk, code, target) == expected
 
