@@ -90,9 +90,9 @@ xcvth vth VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * start buffers
 * minimum inverters, fanout below 4 (inverter delay table, 45 and 60 ps)
 xmstartbn startb START VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmstartbp startb START VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmstartbp startb START VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmstartdn startd startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmstartdp startd startb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmstartdp startd startb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * copy charge return
 * When the ramp switch closes, the copy goes from triode at zero current to saturation, and its
@@ -174,7 +174,7 @@ xmcclear cmid startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 * before balance and the trim absorbs that.
 xmcgain cout cmid VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcpull cout cbias VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcpreset cout startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcpreset cout startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * reset timer
 * x rises about 10 ns after START falls and falls at once when START rises. DONE waits for it,
@@ -184,9 +184,9 @@ xmtimerp xslow startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0
 xmtimern xslow startd VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xctimer xslow VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xmtimerbn xb xslow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmtimerbp xb xslow VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmtimerbp xb xslow VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmtimern2 x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmtimerp2 x xb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmtimerp2 x xb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * done gate
 * DONE = not (START and cout, or x). At START rising the first term is up before x falls, so
@@ -194,7 +194,7 @@ xmtimerp2 x xb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487
 xmdonen1 DONE startd dn1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmdonen2 dn1 cout VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmdonen3 DONE x VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xmdonep1 dp1 startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmdonep2 dp1 cout VBAT VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xmdonep3 DONE x dp1 VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmdonep1 dp1 startd VBAT VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmdonep2 dp1 cout VBAT VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmdonep3 DONE x dp1 VBAT sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.974 as=0.974 pd=7.3 ps=7.3
 .ends ontime
