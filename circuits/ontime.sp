@@ -188,6 +188,20 @@ xmtimerbp xb xslow VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0
 xmtimern2 x xb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmtimerp2 x xb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
+* on-time limit
+* If the ramp current fails (vin collapsed, RT open), DONE would never rise and MN would stay on.
+* One 10 na bias unit charges 23 fF while START is high and pulls cout low after about 2 us at
+* tt (1.5 us fast and hot, 2.4 us slow and cold), beyond the longest normal on-time of 0.9 us.
+xmlimsrc lsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlimsw limit startb lsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlimrst limit startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xclimit limit VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xmlimbn limitb limit VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlimbp limitb limit VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmlimon expired limitb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmlimop expired limitb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmlimdone cout expired VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * done gate
 * DONE = not (START and cout, or x). At START rising the first term is up before x falls, so
 * DONE cannot glitch high at the start of a packet. Series devices twice the size.
