@@ -105,8 +105,9 @@ xmrvinon rvin startd VIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xmrvinoff rvin startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ramp switch and reset
-* Both are minimum nfets with opposite gates, so their channel charges into the ramp partly cancel.
-xmswitch rampout startd ramp VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The switch is a pfet because an nfet from VBAT at 1.6 v, slow and cold, runs out of gate drive
+* with its source near vth, and the copy's current then stalls before the ramp reaches vth.
+xmswitch ramp startb rampout VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * reset: 2 um, about 0.6 ns with CT, so the ramp is empty well inside the reset timer
 xmreset ramp startb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
