@@ -4,7 +4,7 @@
 .subckt ontime_source VIN SENSE FORCE RAMPOUT VBAT VSS BIAS OUT
 
 * bias diode
-* 5 units of 10 na, 2/4 for matching at the same vsg as a 1/2 unit. Every copy uses the same unit.
+* 5 units of 10 na, each 2/4 for matching. Every copy uses the same unit.
 xmbias BIAS BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * amplifier tail
@@ -13,7 +13,7 @@ xmtail tail BIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as
 
 * input pair
 * l=0.15 for its low threshold, so the tail keeps 0.5 v at vin 0.5 v and vbat 1.6 v, slow and
-* cold. 36 um for an offset of about 6 mv sigma at 0.28 na/um.
+* cold. 36 um (0.28 na/um) keeps the amplifier offset near 6 mv sigma.
 xminm left SENSE tail VBAT sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xminp right VIN tail VBAT sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
@@ -96,9 +96,10 @@ xmstartdp startd startb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244
 
 * copy charge return
 * When the ramp switch closes, the copy goes from triode at zero current to saturation, and its
-* long channel gives up about 30 fC to its gate, in proportion to the ramp current. Uncorrected,
-* that raises the ramp current by a quarter for the whole on-time. xcreturn returns the fixed
-* part from the START swing and xcreturnv the part that follows vin, from a swing of vin.
+* long channel gives up about 40 fC to its gate at vin 0.4 v, partly in proportion to the ramp
+* current. Uncorrected, that raises the ramp current by a quarter for the whole on-time.
+* xcreturn returns the fixed part from the START swing and xcreturnv the part that follows vin,
+* from a swing of vin.
 xcreturn gate startd sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
 xcreturnv gate rvin sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
 xmrvinon rvin startd VIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -192,7 +193,7 @@ xmtimerp2 x xb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487
 * on-time limit
 * If the ramp current fails (vin collapsed, RT open), DONE would never rise and MN would stay on.
 * One 10 na bias unit charges 23 fF while START is high and pulls cout low after about 2 us at
-* tt (1.5 us fast and hot, 2.4 us slow and cold), beyond the longest normal on-time of 0.9 us.
+* tt (1.5 us fast and hot, 2.7 us slow and cold), beyond the longest normal on-time of 0.9 us.
 xmlimsrc lsrc IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlimsw limit startb lsrc VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmlimrst limit startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
