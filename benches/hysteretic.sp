@@ -30,7 +30,15 @@ cin vin 0 100n
 * the control block adds the packet once it knows when FIRE rises
 idraw vin 0 pwl(0 125u 150u 125u 150.1u 120u 470u 120u 470.1u 130u 790u 130u 790.1u 125u 800u 125u 800.1u 0)
 
-xcomparator vin vref vbat 0 ib_hyst fire hysteretic
+* sequencer outputs that raise the tail, low until the packet
+vzcd_en_source zcd_en_source 0 pwl(0 0 1 0)
+rzcd_en zcd_en_source zcd_en 1k
+xzcd_en zcd_en 0 0 vbat vbat zcd_en_b sky130_fd_sc_hd__buf_2
+vstart_source start_source 0 pwl(0 0 1 0)
+rstart start_source start 1k
+xstart start 0 0 vbat vbat start_b sky130_fd_sc_hd__buf_2
+
+xcomparator vin vref vbat 0 ib_hyst zcd_en_b start_b fire hysteretic
 xbuffer fire 0 0 vbat vbat fire_l sky130_fd_sc_hd__buf_2
 
 .control
@@ -104,13 +112,55 @@ if t_up > 0 & t_down > 0 & t_fire > 0
   let points[22] = t_stop
   let points[23] = 0
   alter @idraw[pwl] = points
+
+  * the sequencer's outputs through the packet and a holdoff of three on-times
+  * The gaps in START while DONE resets the one-shot last tens of ns and are left out.
+  let t_holdoff_end = t_stop+3*0.59u
+  let high = v(vbat)[length(v(vbat))-1]
+  let enable = vector(12)
+  let enable[0] = 0
+  let enable[1] = 0
+  let enable[2] = t_start
+  let enable[3] = 0
+  let enable[4] = t_start+1n
+  let enable[5] = high
+  let enable[6] = t_stop
+  let enable[7] = high
+  let enable[8] = t_stop+1n
+  let enable[9] = 0
+  let enable[10] = t_end
+  let enable[11] = 0
+  alter @vzcd_en_source[pwl] = enable
+  let start_points = vector(20)
+  let start_points[0] = 0
+  let start_points[1] = 0
+  let start_points[2] = t_start
+  let start_points[3] = 0
+  let start_points[4] = t_start+1n
+  let start_points[5] = high
+  let start_points[6] = t_peak
+  let start_points[7] = high
+  let start_points[8] = t_peak+1n
+  let start_points[9] = 0
+  let start_points[10] = t_stop
+  let start_points[11] = 0
+  let start_points[12] = t_stop+1n
+  let start_points[13] = high
+  let start_points[14] = t_holdoff_end
+  let start_points[15] = high
+  let start_points[16] = t_holdoff_end+1n
+  let start_points[17] = 0
+  let start_points[18] = t_end
+  let start_points[19] = 0
+  alter @vstart_source[pwl] = start_points
   set t_packet = $&t_start
+  set t_holdoff = $&t_holdoff_end
   set t_drained = $&t_stop
   set t_last = $&t_end
   tran 50n $&t_end
   let half = 0.5*v(vbat)[length(v(vbat))-1]
 
-  * rising edges after the triangle, one more if FIRE never falls (the sequencer would re-arm)
+  * rising edges after the triangle
   let edges = 0
   let t_edge = -1
   meas tran t_edge when v(fire_l)=half rise=1 from=795u
@@ -127,11 +177,13 @@ if t_up > 0 & t_down > 0 & t_fire > 0
       end
     end
   end
+  * a fall after the holdoff comes too late, because the sequencer re-arms and starts another packet
   let t_fall = -1
   meas tran t_fall when v(fire_l)=half fall=1 from=795u
-  if t_fall < 0
+  if t_fall < 0 | t_fall > $t_holdoff
     let edges = edges+1
-  else
+  end
+  if t_fall > 0
     let fall_delay_us = 1e6*(t_fall-$t_packet)
     echo "fall_delay_us = $&fall_delay_us"
   end

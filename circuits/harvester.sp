@@ -7,7 +7,7 @@
 
 * analog blocks
 xbias VBAT VSS ib_hyst ib_ontime ib_zcd bias
-xhyst VIN VREF VBAT VSS ib_hyst fire hysteretic
+xhyst VIN VREF VBAT VSS ib_hyst zcd_en_b start_b fire hysteretic
 xontime VIN VBAT VSS ib_ontime start_b done TON_TRIM3 TON_TRIM2 TON_TRIM1 TON_TRIM0 ontime
 xzcd LX VBAT VSS ib_zcd zcd_en_b gp zcd_gp_b zcd_a zcd_b zcd_s zcd_r zcd
 xzcd_decision VBAT VSS ib_zcd zcd_arm_b zero ZCD_TRIM3 ZCD_TRIM2 ZCD_TRIM1 ZCD_TRIM0 gp zcd_gp_b zcd_a zcd_b zcd_s zcd_r zcd_decision

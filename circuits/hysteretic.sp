@@ -1,18 +1,34 @@
-.subckt hysteretic VIN VREF VBAT VSS IBIAS FIRE
+.subckt hysteretic VIN VREF VBAT VSS IBIAS ZCD_EN START FIRE
 
 * bias mirror
 * every matched device is one wide instance, because copies made with m share one mismatch draw
 * vsg about 0.98 v at 50 na, gm/id about 17 (pfet table, l=4, vgs 0.96)
 xmbias IBIAS IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
-* about 230 na tail: the comparator must fall within a packet plus one on-time (1.3 us) of the
-* packet's start, or the holdoff re-arms the sequencer into a second packet. 77 na took 2.9 us.
-xmtail tail IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=102 l=16 ad=29.6 as=29.6 pd=204.6 ps=204.6
-* about 27 na into the sink reference, tail to reference ratio kept, stacked to l=40 at a small w/l
-xmref refmid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.6 ps=48.6
-xmref2 sinkref IBIAS refmid VBAT sky130_fd_pr__pfet_01v8 w=24 l=20 ad=6.96 as=6.96 pd=48.6 ps=48.6
+* about 77 na tail while idle, which sets the rising delay and so the overshoot of vIN
+xmtail tail IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=34 l=16 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* about 9 na into the sink reference, a third of the idle tail, stacked to l=40 at a small w/l
+xmref refmid IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmref2 sinkref IBIAS refmid VBAT sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * stacked to l=40, 160 um2, gm/id about 24 (nfet table, l=4, vgs 0.48)
 xmsinkref sinkref sinkref srmid VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsinkref2 srmid sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* busy tail
+* Another 153 na is switched into the tail while a packet or holdoff runs (ZCD_EN or START), so
+* that FIRE falls well inside a packet plus three on-times. The sinks are switched up in the same
+* ratio, so the latch keeps the proportions of its currents and its hysteresis.
+* l=16 as in the idle tail, because the ratio to the l=8 diode moves with length
+xmtailbusy tailbusy IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58
+xmtailswitch tail idle tailbusy VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* busy decode
+* l=0.5 keeps the off leakage of the gate out of the idle current at 70 c
+xmnorp1 normid ZCD_EN VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnorp2 idle START normid VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnorn1 idle ZCD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnorn2 idle START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbusyp busy idle VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbusyn busy idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input pair
 * body tied to the common source, vsg about 0.74 v at 38 na, gm/id about 22 (pfet table, l=1, vgs 0.76)
@@ -33,6 +49,13 @@ xmcasn latchn VSS sinn VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * 17.5 um2, gm/id about 23 (nfet table, l=4, vgs 0.48)
 xmsinkp latchp sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=2.92 l=6 ad=0.85 as=0.85 pd=6.42 ps=6.42
 xmsinkn latchn sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=2.92 l=6 ad=0.85 as=0.85 pd=6.42 ps=6.42
+* busy sinks
+* twice the idle sinks, switched at the drain so that the idle latch nodes stay light, and through
+* l=1 switches whose off leakage stays well below the latch's current of about 1 na a side
+xmsinkpbusy sinkpbusy sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=5.84 l=6 ad=1.69 as=1.69 pd=12.26 ps=12.26
+xmsinknbusy sinknbusy sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=5.84 l=6 ad=1.69 as=1.69 pd=12.26 ps=12.26
+xmswitchp latchp busy sinkpbusy VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmswitchn latchn busy sinknbusy VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cross-coupled load
 * cross devices twice the diodes set about 6 mV of hysteresis at 27 C
@@ -53,9 +76,13 @@ xmmirror mirror mirror VBAT VBAT sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29
 xmload out mirror VBAT VBAT sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output inverter
+* Starved to a few hundred na a side from the comparator's own bias lines, because out moves slowly
+* and a plain inverter would carry several ua of crowbar current through every edge.
 * the l=0.15 pfet has the low threshold (pfet table, l=0.15), which raises the switching point
 * so FIRE rises early in the fall of out
-xminvp FIRE out VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xminvn FIRE out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmstarvep invtop IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminvp FIRE out invtop VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xminvn FIRE out invfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmstarven invfoot sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends hysteretic

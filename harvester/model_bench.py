@@ -201,7 +201,7 @@ def analog_blocks(draw):
         ".ic v(vin)=0.394",
         "vref_source vref_ext 0 0.4",
         "rref vref_ext vref 10k",
-        "xhyst vin vref vbat 0 ib_hyst fire hysteretic",
+        "xhyst vin vref vbat 0 ib_hyst zcd_en_b start_b fire hysteretic",
         "xfire fire 0 0 vbat vbat fire_l sky130_fd_sc_hd__buf_2",
         "xontime vin vbat 0 ib_ontime start_b done ton3 ton2 ton1 ton0 ontime",
         "xdone done 0 0 vbat vbat done_l sky130_fd_sc_hd__buf_2",

@@ -24,7 +24,7 @@ rref vref_source vref 10k
 vin_source vin_source 0 pwl(0 0.388 100u 0.388 560u 0.411 1020u 0.388)
 rin vin_source vin 20
 
-xcomparator vin vref vbat 0 ib_hyst fire hysteretic
+xcomparator vin vref vbat 0 ib_hyst 0 0 fire hysteretic
 xbuffer fire 0 0 vbat vbat fire_l sky130_fd_sc_hd__buf_2
 
 .control

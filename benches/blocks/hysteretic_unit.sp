@@ -19,7 +19,7 @@ rin_static vin_static_source vin_static 20
 xbias_static vbat_static 0 ib_static ib_ontime_static ib_zcd_static bias
 xload_ontime_static ib_ontime_static ib_ontime_static vbat_static vbat_static sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_zcd_static ib_zcd_static ib_zcd_static vbat_static vbat_static sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstatic vin_static vref vbat_static 0 ib_static fire_static hysteretic
+xstatic vin_static vref vbat_static 0 ib_static 0 0 fire_static hysteretic
 xload_static fire_static 0 0 vbat_static vbat_static load_static sky130_fd_sc_hd__buf_2
 
 * delay copy, ramp at 1.25 mV/us as at 50 uW
@@ -31,7 +31,7 @@ rin_ramp vin_ramp_source vin_ramp 20
 xbias_ramp vbat_ramp 0 ib_ramp ib_ontime_ramp ib_zcd_ramp bias
 xload_ontime_ramp ib_ontime_ramp ib_ontime_ramp vbat_ramp vbat_ramp sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_zcd_ramp ib_zcd_ramp ib_zcd_ramp vbat_ramp vbat_ramp sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xramp vin_ramp vref vbat_ramp 0 ib_ramp fire_ramp hysteretic
+xramp vin_ramp vref vbat_ramp 0 ib_ramp 0 0 fire_ramp hysteretic
 xload_ramp fire_ramp 0 0 vbat_ramp vbat_ramp load_ramp sky130_fd_sc_hd__buf_2
 
 .control

@@ -21,7 +21,7 @@ rref vref_source vref 10k noisy=0
 vin vin_source 0 dc 0.39 ac 1 pwl(0 0.39 1 0.39)
 rcell vin_source vin 20 noisy=0
 
-xcomparator vin vref vbat 0 ib_hyst fire hysteretic
+xcomparator vin vref vbat 0 ib_hyst 0 0 fire hysteretic
 * the noise point lies inside the hysteresis, so the operating point needs a guess on the low branch
 .nodeset v(xcomparator.latchp)=0.45 v(xcomparator.latchn)=0.2
 xbuffer fire 0 0 vbat vbat fire_l sky130_fd_sc_hd__buf_2
