@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables plots step_check fine_harvest ontime_step crossings zcd_yield production_trim noise flow clean
+.PHONY: all setup rtl layout extract harvest test pytest signoff sequencer tables logic_leakage plots step_check fine_harvest ontime_step crossings zcd_yield production_trim noise flow clean
 
 all: rtl layout
 
@@ -131,6 +131,10 @@ test: setup rtl extract pytest signoff
 
 tables:
 	$(PYTHON) tables/device_tables.py
+
+# cell types of the synthesized logic in the reset state, for the idle bench; rerun after an RTL change
+logic_leakage:
+	$(PYTHON) tools/logic_leakage.py
 
 # figures of the datasheet, from the last whole signoff run of the converter's configuration
 plots:

@@ -1,5 +1,6 @@
 * idle: VBAT current of the whole converter with vIN held below target
 .include $ROOT/benches/converter.sp
+.include $ROOT/benches/logic_leakage.sp
 .param ton_code=6 zcd_code=8 vref=0.4 en_start=0 en_width=1
 
 * cell held at 0.35 V, below the 0.40 V target
@@ -13,15 +14,22 @@ rrst rst_ext rst_n 1k
 .ic v(vin)=0.35
 .control
 set num_threads=1
-save i(vbat) v(xh.mn_on) v(xh.fire_l)
+save i(vbat) v(xh.mn_on) v(xh.fire_l) v(logic_leak)
 tran 100n 300u
 meas tran ibat avg i(vbat) from=200u to=300u
 meas tran mn_on_max max v(xh.mn_on) from=5u to=300u
 meas tran fire_max max v(xh.fire_l) from=5u to=300u
-let ibat_ua = -ibat * 1e6
+
+* the logic's leakage from one cell of each type and input pattern, times its count
+meas tran logic_leak avg v(logic_leak) from=200u to=300u
+let logic_leak_na = logic_leak * 1e9
+let ibat_analog_ua = -ibat * 1e6
+let ibat_ua = ibat_analog_ua + logic_leak * 1e6
 let packets_seen = mn_on_max gt 0.8
 let fire_seen = fire_max gt 0.8
 echo "ibat_ua = $&ibat_ua"
+echo "ibat_analog_ua = $&ibat_analog_ua"
+echo "logic_leak_na = $&logic_leak_na"
 echo "packets_seen = $&packets_seen"
 echo "fire_seen = $&fire_seen"
 .endc
