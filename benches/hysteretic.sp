@@ -79,10 +79,11 @@ if t_up > 0 & t_down > 0 & t_fire > 0
   let ibat_idle_na = -1e9*i_idle
   echo "ibat_idle_na = $&ibat_idle_na"
 
-  * one packet 1 us after FIRE rises: the inductor current of a 5 mA packet at 0.40 V
+  * one packet 10 ns after FIRE rises, as the sequencer starts it while the latch still settles:
+  * the inductor current of a 5 mA packet at 0.40 V
   * (0.59 us up, 0.17 us down) draws 1.9 nC, about 19 mV from the input capacitor
   * the run ends 8 us later, still below the upper trip point
-  let t_start = t_fire+1u
+  let t_start = t_fire+10n
   let t_peak = t_start+0.59u
   let t_stop = t_peak+0.17u
   let t_end = t_stop+8u

@@ -17,18 +17,27 @@ xmsinkref2 srmid sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.1
 * Another 153 na is switched into the tail while a packet or holdoff runs (ZCD_EN or START), so
 * that FIRE falls well inside a packet plus three on-times. The sinks are switched up in the same
 * ratio, so the latch keeps the proportions of its currents and its hysteresis.
-* l=16 as in the idle tail, because the ratio to the l=8 diode moves with length
-xmtailbusy tailbusy IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=68 l=16 ad=19.72 as=19.72 pd=136.58 ps=136.58
-xmtailswitch tail idle tailbusy VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* twice the idle tail at the same length, so that the ratio holds at every corner, and in four
+* fingers for half the drain area that sits at VBAT while idle
+xmtailbusy tailbusy IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=68 l=16 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74
+* low-threshold switch, so that it conducts early in the slow fall of idle, ahead of the sinks
+xmtailswitch tail idle tailbusy VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * busy decode
-* l=0.5 keeps the off leakage of the gate out of the idle current at 70 c
-xmnorp1 normid ZCD_EN VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The sequencer moves ZCD_EN and START within ns of FIRE, while the latch is still regenerating.
+* A hard switch-on would dump the busy drain's charge into the tail and flip the latch back, so
+* the NOR is starved and idle falls over about 0.1 to 0.3 us. busy rises only once idle is near
+* the nfet threshold, after the tail switch conducts, and falls first when idle rises, so the
+* sinks never outweigh the tail.
+xmnorstarvep nortop IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnorp1 normid ZCD_EN nortop VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnorp2 idle START normid VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnorn1 idle ZCD_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmnorn2 idle START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmbusyp busy idle VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmbusyn busy idle VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnorn1 idle ZCD_EN norfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnorn2 idle START norfoot VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnorstarven norfoot sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbusystarvep busytop IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbusyp busy idle busytop VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmbusyn busy idle VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * body tied to the common source, vsg about 0.74 v at 38 na, gm/id about 22 (pfet table, l=1, vgs 0.76)
