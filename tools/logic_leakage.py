@@ -2,6 +2,10 @@
 
 Writes tables/logic_cells.csv and benches/logic_leakage.sp, which benches/idle.sp includes.
 Run with `make logic_leakage` after any change to the RTL.
+
+Fill, tap and decap cells are placed by the flow, not by synthesis, and are not counted. In the
+kit's SPICE netlist the fill and tap cells hold no devices, and the decap cells draw below 1e-16 A
+at ff, 70 C and 1.95 V, because gate leakage is not modelled.
 """
 
 import argparse
