@@ -52,7 +52,8 @@ xmcasp latchp VSS sinp VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 xmcasn latchn VSS sinn VBAT sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * current subtraction
-* each sink takes about 89% of the balanced side current, so the latch runs on about 4 na a side
+* each sink takes about 89% of the balanced side current, so the latch runs on about 1 na a side
+* while idle and 4 na while busy
 * and the hysteresis comes from a cross ratio of 2, which the latch offsets move far less than a ratio near 1
 * the sink area is capped by the rising delay, because the sink drains load the latch nodes
 * 17.5 um2, gm/id about 23 (nfet table, l=4, vgs 0.48)
@@ -75,7 +76,7 @@ xmcrossp latchp latchn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 p
 xmcrossn latchn latchp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gain stage
-* copies of the diode currents, about 27 na while FIRE is low and none while high
+* copies of the diode currents while FIRE is low, a third as large idle as busy, and none while high
 * short devices add little gate load to the latch nodes (nfet table, l=0.5, vgs 0.44)
 xmsensep mirror latchp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsensen out latchn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
