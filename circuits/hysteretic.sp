@@ -22,6 +22,9 @@ xmsinkref2 srmid sinkref VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.1
 xmtailbusy tailbusy IBIAS VBAT VBAT sky130_fd_pr__pfet_01v8 w=68 l=16 nf=4 ad=9.86 as=14.79 pd=69.16 ps=103.74
 * low-threshold switch, so that it conducts early in the slow fall of idle, ahead of the sinks
 xmtailswitch tail idle tailbusy VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* About 0.4 pf holds the tail while the busy drain empties into it. Without it, at ff, 70 c and
+* 1.6 v idle falls fast enough that the dump lifts the latch's low side past the high side.
+xctail tail VBAT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * busy decode
 * The sequencer moves ZCD_EN and START within ns of FIRE, while the latch is still regenerating.
