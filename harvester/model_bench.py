@@ -271,10 +271,11 @@ def fire_fall_delay(folder, header_text, netlist, timing):
     stop = BLOCK_STOP
     vectors = ("v(fire_l)", "v(vbat)")
 
-    def fire_deck(draw, name):
+    def fire_deck(draw, name, start_edges=(), enable_edges=()):
         body = "\n".join([analog_blocks(draw), code_sources("ton", 6), code_sources("zcd", 8),
-                          "vstart start 0 0", "ven zcd_en 0 0", "varm zcd_arm 0 0", "vgp gp 0 {vdd}",
-                          "vlx lx 0 {vdd}"])
+                          logic_wave("vstart", "start", start_edges) if start_edges else "vstart start 0 0",
+                          logic_wave("ven", "zcd_en", enable_edges) if enable_edges else "ven zcd_en 0 0",
+                          "varm zcd_arm 0 0", "vgp gp 0 {vdd}", "vlx lx 0 {vdd}"])
         return deck("comparator through one packet", header_text, netlist, body, vectors, stop, BLOCK_STEP, name)
 
     columns = run_deck(folder, "fire_rise", fire_deck([], "fire_rise"), vectors, stop)
@@ -287,7 +288,11 @@ def fire_fall_delay(folder, header_text, netlist, timing):
     peak = start + timing["energize"]
     end = peak + timing["drain"]
     draw = [(start, 0.0), (peak, timing["ipk"] * 1e6), (end, timing["ioff"] * 1e6), (end + 1e-9, 0.0)]
-    columns = run_deck(folder, "fire_fall", fire_deck(draw, "fire_fall"), vectors, stop)
+    # ZCD_EN through the packet and START through energize and a holdoff of three on-times raise
+    # the comparator's tail as the sequencer does
+    start_edges = [(start, 1), (peak, 0), (end, 1), (end + 3 * timing["ontime"], 0)]
+    enable_edges = [(start, 1), (end, 0)]
+    columns = run_deck(folder, "fire_fall", fire_deck(draw, "fire_fall", start_edges, enable_edges), vectors, stop)
     falls = crossings(columns["time"], columns["v(fire_l)"], half, rising=False)
     falls = falls[falls > start]
     if len(falls) == 0:
