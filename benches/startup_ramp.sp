@@ -13,7 +13,7 @@ xbias vbat 0 ib_hyst ib_ontime ib_zcd bias
 * diode-connected pfet loads as in the blocks
 xload_hyst ib_hyst ib_hyst vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vsense_ontime ib_ontime ontime_load 0
-xload_ontime ontime_load ontime_load vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_ontime ontime_load ontime_load vbat vbat sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * design value of the reference at the run's temperature
