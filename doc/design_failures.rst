@@ -87,9 +87,13 @@ Sequencer command lost in a few co-simulated runs (open)
    and no longer depends on how its initial values are taken. The fault has not been
    reproduced, so whether this cures it is not known. d_cosim states that it does not support
    abandoning a timestep, which is another possible cause that this change does not touch.
-   Fix: none confirmed. Every case stopped its bench, so no figure was taken from them, but a
-   lost command that only shifts a figure cannot be ruled out. Four whole runs with Verilator
-   met no such case.
+   A later reading found a likelier cause: `make rtl` relinked the library in place, so a run
+   that loaded it during a rebuild could read a half-written file, and d_cosim runs on with its
+   outputs at 0 when a library fails to load.
+   Fix: the library is linked under a temporary name and moved into place, every co-simulated
+   run fails on a failed load and on d_cosim's warnings and keeps the library's hash in its run
+   folder, and the packet decks save the logic's outputs, so a lost command leaves a trace.
+   Whether this was the cause is not proven, because the fault was never reproduced.
 
 On-time one-shot
 ----------------
@@ -117,15 +121,33 @@ Trim codes 1, 6 and 14 with one unit cell
    Fix: 14 fixed units of 4.73 um (47.8 fF, 5% a step at code 6), which gives 1.23, 5.97 and
    13.09, so codes 1, 6 and 13 with about 0.7 of a code to spare at ss and 1.4 at ff.
 
-Trim range used up by mismatch (open)
-   Cause: with mismatch the peak current at code 6 spreads with a sigma of 0.31 mA (8%) at
-   fast_hot, so 12 of 30 fast_hot samples need code 15 and 3 of 30 slow_cold samples code 0
-   (zcd, 30 samples at each corner, on-time code predicted for each sample). The source is not
-   separated by a run yet. From the device areas alone, the smallest matched device in the ramp
-   path is the single force device (1.5 by 1 um) against its tenfold copy, and at its gm/Id of
-   17 each millivolt of threshold difference between them moves the ramp current by 1.7%.
-   Fix: none yet. A larger force device and copy, or a wider trim step, would each need the
-   amplifier loop and the trim codes to be checked again.
+Trim range used up by mismatch
+   Cause: with mismatch the peak current at code 6 spread with a sigma of 0.31 mA (8%) at
+   fast_hot, so 12 of 30 fast_hot samples needed code 15 and 3 of 30 slow_cold samples code 0
+   (zcd, 30 samples at each corner). In make production_trim 12 of 30 ff parts trimmed to code
+   15 and one ss part peaked at 5.79 mA. The single force device (1.5 by 1 um) against its
+   tenfold copy set 61 to 69% of the spread.
+   Fix: force device and copy at 6/4, the amplifier pair at 36/0.15, its PMOS mirror at 1.26/6
+   and the bias units at 2/4, with the trim unit raised to 72 fF (7.1% of CT at code 6) and the
+   range recentred on codes 2, 6 and 12. The production trim then used codes 1 to 13, and every
+   part stayed inside both windows (see the design notes, production trim).
+
+Peak current 25% low after the resize
+   Cause: the 6/4 copy pulls about 40 fC from its gate (OUT) as it enters saturation when the
+   ramp switch closes, so OUT dipped by 15 mV. Part of the charge is fixed and part follows the
+   ramp current, so one return capacitor left a 3% slope of iPK over vIN.
+   Fix: 17 fF from the buffered START returns the fixed part, and 25 fF from a node that
+   switches from 0 V to vIN while START is high returns the part that follows vIN.
+
+One production part at 6.13 mA
+   Cause: the NMOS ramp switch ran out of gate drive with its source near VTH at 1.6 V and
+   0 C, so the copy stalled and the ramp ran slow (production bench, slow_cold sample 15, 0 C
+   and 1.60 V).
+   Fix: the ramp switch is a 0.42/0.18 PMOS, which keeps its drive there.
+
+Force device and copy at 12/2
+   Cause: the ramp ran five times slow in the block bench. The cause was not found.
+   Fix: the 6/4 size was kept instead.
 
 Zero-current detector and power stage
 -------------------------------------
@@ -435,6 +457,42 @@ Bias cascode refused by the models
    Cause: no model bin covers a 30 um long device.
    Fix: two 15 um devices in series.
 
+Busy sinks switched at their sources
+   Cause: the floating source nodes loaded the latch, and the rising delay reached 7.4 us
+   (hysteretic bench, slow_cold).
+   Fix: the busy sinks are switched at their drains.
+
+Busy tail at l=4
+   Cause: its ratio to the l=16 idle tail drifted with process, the sinks outweighed the tail,
+   and the comparator's fall reached 2.99 us after the packet's start.
+   Fix: the busy tail has the idle tail's length, at twice its width.
+
+Fire flipped back by a hard tail switch
+   Cause: START rises within nanoseconds of fire, while the latch is still settling, and the
+   charge that the busy device's drain dumped into the tail flipped the latch back. Fire fell
+   13 to 23 ns after the packet's start, and the harvest run at fast_hot stopped on a rising
+   edge of fire that started no packet.
+   Fix: the busy decode is starved, so it switches over 0.1 to 0.3 us, the tail switch has a
+   low threshold so that the tail turns on before the sinks, and 0.4 pF on the tail takes the
+   drain's charge. The single-packet bench now starts its packet 10 ns after fire rises, as
+   the sequencer does, because a start 1 us later hid the case.
+
+Tail switch at the source side
+   Cause: turning on the 1088 um^2 device from its source pulled IBIAS up by 60 mV, and the fall
+   reached 3.15 us.
+   Fix: the tail is switched at its drain.
+
+Sinks ahead of the tail
+   Cause: with 0.8 pF on the tail and the first starved decode the sinks came on before the
+   tail current, the latch collapsed and fire fell on a race.
+   Fix: the sinks follow the tail, and the tail capacitor is 0.4 pF. The ff, 70 C, 1.6 V crossing
+   had shown the same race (fire fell 70 ns after the start) before the capacitor.
+
+Decode too slow at slow_cold
+   Cause: a weak current limit in the busy decode took 1.3 us to switch at slow_cold, and the
+   fall reached 2.34 us.
+   Fix: a wider limiting device.
+
 Harvest bench and measurements
 ------------------------------
 
@@ -492,6 +550,19 @@ Energize time of 1.12 us in the first model run
    Fix: the packet benches measure only packets that start after RST_N is released, and a test
    plants the early packet.
 
+Fall of fire measured with the idle tail
+   Cause: the model bench's deck for the comparator's fall after a packet held START and ZCD_EN
+   low, so it measured the idle tail's slower fall (1.71 us at fast_hot) and counted too many
+   holdoff on-times.
+   Fix: the deck drives START and ZCD_EN as the sequencer does.
+
+Scratch runs without the simulator's compatibility mode
+   Cause: decks rerun by hand without the .spiceinit that signoff writes (ngbehavior=hsa) gave
+   other figures: 4.48 mA instead of 6.13 mA for a production part, and 36.4 nA instead of
+   33.9 nA of logic leakage at fast_hot, and the ff, 70 C, 1.6 V race of the comparator did not
+   show.
+   Fix: every deck rerun by hand gets the run folder's .spiceinit.
+
 Sequencer library rebuilt under a running bench
    Cause: the co-simulation wrapper grew from 6 to 22 outputs (the packet counter), and the
    shared library was rebuilt while the model bench ran. The converter's instance still listed 6
@@ -517,6 +588,30 @@ Spurious packet on the routed logic
    Fix: busy (a packet or a holdoff) is a parity of flip-flops of its own, which the change at
    zero does not touch. A directed case, fire falling and rising again within the drain, covers
    it in the logic bench, and the old netlist fails it with 447 failures.
+
+Decision delay below 7 ns at fast_hot
+   Cause: with ZERO opening MP in its own driver, the logic, its kit buffers and d_cosim's delay
+   left the decision path, which became 1.2 ns faster: 6.86 to 6.88 ns at fast_hot (zcd, no
+   mismatch).
+   Fix: the driver's ZERO inverter has a long, weak NMOS. At l=0.5 it gave 7.14 to 7.16 ns,
+   0.14 ns inside the limit, and at l=0.8 7.29, 9.06 and 12.30 ns at fast_hot, tt and
+   slow_cold, which was kept.
+
+Packet counted before the reset edge in the top-level bench
+   Cause: Verilator's initial state let the logic start a packet at 2.6 ns, before the reset
+   edge at 10 ns.
+   Fix: the bench counts packets from 20 ns on.
+
+Logic bench waiting for zcd_arm
+   Cause: a new case with ZERO early waited for zcd_arm with the analog stand-ins off and ran
+   into the watchdog.
+   Fix: the case drives done itself.
+
+Event budget missed at ss and -40 C
+   Cause: the flow closed timing at ss, 100 C, 1.60 V alone, and at ss, -40 C, 1.60 V, which is
+   slower, zcd_en followed zero in 2.12 ns against the 2 ns budget (-0.12 ns of setup slack).
+   Fix: the flow's slow corner is ss at -40 C, and both ss and both ff Liberty corners are timed,
+   each slack being the worse of the two. Setup slack is then 0.103 ns at the slow corners.
 
 Switch commands 0.6 ns late at the slow corner
    Cause: each command was an event flip-flop, an XOR state decode, an OR and an inverter, and
