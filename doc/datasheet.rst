@@ -115,13 +115,46 @@ Pins
      - output
      - serial port data out, driven at all times
 
-Logic levels are VSS and VBAT. RST_N must be held low for 200 us after VBAT reaches 1.6 V, so
-that the bias, the on-time amplifier and its threshold have settled before the first packet
-(the bias settles in 22 us at slow_cold, startup bench, and the threshold node needs about
-25 us more). The powerup bench ramps VBAT over 10 us with the cell lit and RST_N held for
-200 us, and no packet starts before the release at any corner. The register's trim and enable
-outputs reach the analog blocks as TON_TRIM[3:0], ZCD_TRIM[3:0] and EN, which the analog
-benches drive as static inputs.
+The IP's top level (circuits/harvester_top.sp) has exactly these pins, with the serial port,
+the packet counter and the sequencer inside it. The register's trim and enable outputs reach
+the analog blocks as TON_TRIM[3:0], ZCD_TRIM[3:0] and EN. Most benches run the analog level
+(circuits/harvester.sp) with those nets driven as static inputs, because they do not move
+while packets run, and the top_level bench runs the whole top level through its pins.
+
+Power-up
+--------
+
+RST_N must be held low for 200 us after VBAT reaches 1.6 V, so that the bias, the on-time
+amplifier and its threshold have settled before the first packet (the bias settles in 22 us at
+slow_cold, startup bench, and the threshold node needs about 25 us more). The powerup bench
+ramps VBAT over 10 us with the cell lit and RST_N held for 200 us, and no packet starts before
+the release at any corner. The startup_ramp bench ramps VBAT over 1 ms, and the bias has
+settled before the ramp ends at every corner.
+
+After reset CONTROL holds EN low with on-time code 6 and detector code 8. These codes are not a
+part's own codes, so the host must write the codes found by the production trim, and only then
+set EN, either in the same frame or in a later one. With the reset codes one packet at vIN
+0.40 V gives the currents below (reset_codes bench, E, one part without mismatch), outside the
+windows at slow_cold and fast_hot.
+
+.. list-table:: One packet with the reset codes (reset_codes bench, E)
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+   * - Peak inductor current
+     - 6.64 mA
+     - 5.02 mA
+     - 3.63 mA
+   * - Inductor current at MP turn-off
+     - -0.16 mA
+     - 0.21 mA
+     - 0.86 mA
+
+EN stays low after reset, so the part harvests only once a host has written it. Harvesting with
+no host needs a power-on reset of the IP's own, which is not part of this release.
 
 Serial port
 -----------

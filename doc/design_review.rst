@@ -232,3 +232,132 @@ that review.
      - Every command is at most two gates after an event flip-flop, and zero drives no clock
        tree.
      - Rows flow_setup_slow and flow_setup_fast.
+
+Third round
+-----------
+
+The signed-off converter was read again as a designer, a verification engineer and an
+integrator would read it, and each case below was simulated at the corner named. Findings 3.11
+to 3.15 came from a reading of the plan's sections on the logic in the analog runs, the N-well
+cell and the later modes. Figures in the last column come from the bench runs of 2026-12-23 on
+the present design unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - The specified N-well-in-substrate cell holds its N-well 0.3 to 0.5 V below VSS. MN's
+       drain at -0.4 V with its gate at VSS conducts 46 uA at tt and 199 uA at ff 70 C
+       (extracted stage), more than the 125 uA photocurrent of a 50 uW cell.
+     - high
+     - An inverting packet converter referenced to the substrate, with the same control. This
+       converter stays for sources above VSS, and the README and the datasheet say so.
+     - Not built: pending item cell_converter. The cell's own configuration will carry its
+       harvest and device-voltage rows.
+   * - 3.2
+     - The sequencer answered every event after d_cosim's ideal 1 ns and drew no current. With
+       the 1.9 ns that the flow measured at the slow corner, the decision delay at slow_cold
+       was 13.8 ns against 13.
+     - high
+     - ZERO opens MP in its driver and the sequencer follows. d_cosim's delay is the routed
+       logic's longest event-to-switch path at each corner, from a generated table, and the
+       logic's leakage from its cells at transistor level is counted in the idle figure.
+     - Rows decision_delay (7.3 to 12.3 ns), logic_delay_table, idle_current and
+       idle_current_hot.
+   * - 3.3
+     - A deck whose co-simulation library failed to load ran on with the outputs at 0 and
+       exited 0. The library was relinked in place, so a run started during a rebuild could
+       read a half-written file.
+     - medium
+     - Every co-simulated run fails on the load message and on d_cosim's warnings, the library
+       is linked under a temporary name and moved into place, each run folder keeps its hash,
+       and the packet decks save the logic's outputs.
+     - tests/test_cosim.py, with a missing library.
+   * - 3.4
+     - One 1.5 um^2 force device set 61 to 69% of the peak current's mismatch spread (9.4 to
+       10.6% sigma), so 12 of 30 ff parts trimmed to code 15 and one ss part peaked at
+       5.79 mA.
+     - medium
+     - Force device and copy at 6/4 with their switching charge returned, the amplifier pair
+       and mirror enlarged, and the 4-bit range recentred with a 7.1% step.
+     - make production_trim: 90 of 90 parts inside both windows, codes 1 to 13. The
+       ontime_mismatch_range item left the pending list.
+   * - 3.5
+     - With no packets the converter drew 827 nA at tt and 1229 nA at fast_hot, 114 nA of it
+       from l=0.15 PMOS in the one-shot's logic and 305 nA from the comparator's tail, and the
+       comparator's output inverter drew a crowbar of up to 15.9 uA.
+     - medium
+     - l=0.18 in the one-shot's logic, a comparator tail and sinks switched up only while a
+       packet or holdoff runs, and a starved output inverter.
+     - Rows idle_current and idle_current_hot (0.63 uA at tt, 0.88 uA at fast_hot with the
+       logic counted). The model prints its 5 uW figure at every corner.
+   * - 3.6
+     - Nothing senses VBAT, so charging does not stop at 1.95 V. At VBAT 1.3 V MN conducts
+       about three times as long as at 1.8 V.
+     - high
+     - The datasheet says so. A battery monitor follows the cell's converter.
+     - Not built: pending item battery_monitor. The powerup bench at 1.3 V is recorded in the
+       datasheet.
+   * - 3.7
+     - No netlist had the datasheet's pins, and the analog top and the logic top each held a
+       sequencer.
+     - medium
+     - A top level with exactly the datasheet's pins and the logic inside it, and a bench that
+       writes the codes through the serial port, harvests and reads the count back.
+     - Rows top_level_control, top_level_enable, top_level_packets and top_level_count.
+   * - 3.8
+     - No planted fault moved a model figure in a run.
+     - medium
+     - A fault in the converter's configuration that a row on the model's gate-drive parameter
+       catches.
+     - The [[fault]] mp_chain_width fails model_gate_drive.
+   * - 3.9
+     - VREF has no source, and 0.40 V is not the bench cell's best point.
+     - medium
+     - The datasheet states VREF's required accuracy. Power-point tracking follows as a mode.
+     - Not built: pending item power_point_tracking.
+   * - 3.10
+     - Energize had no timeout. If DONE never came, vIN fell and the ramp current with it, so
+       MN could stay on until RST_N.
+     - high
+     - A maximum on-time in the one-shot from a 10 nA bias unit into 23 fF forces DONE.
+     - Row ontime_limit (the cell collapsed, 1.5 to 2.7 us).
+   * - 3.11
+     - The logic's leakage taken from a timing corner: the Liberty books 2.0 nA at
+       ff_n40C_1v95 against 161 to 251 nA from the kit's SPICE at ff, 70 C, 1.95 V.
+     - high
+     - Leakage of each cell type and input pattern of the synthesized logic in its reset
+       state, simulated at the run's own corner, times its count, and a serial port cut from
+       about 121 flip-flops to 66.
+     - The idle bench's logic_leak_na figure, inside both idle rows.
+   * - 3.12
+     - The cell's converter as first planned would skip checks that the specification asks for.
+     - high
+     - Stability and start-up rows from the start, and the locked rows, mismatch and the model
+       move to it once it meets every row.
+     - The cell's own configuration, not built (cell_converter).
+   * - 3.13
+     - Domain crossings and the damping switch of the cell's converter would break the
+       1.8 V ratings.
+     - high
+     - Thick-oxide or cascoded crossings, MN's gate sensed against the cell.
+     - The cell's own configuration, not built (cell_converter).
+   * - 3.14
+     - With the cell's smaller droop the comparator would fire a second packet, or never fall
+       at 4.25 mA.
+     - high
+     - A tail raised while the sequencer is busy, now built in this converter, or about 4 mV of
+       hysteresis.
+     - The cell's one-packet row at 4.25 mA, not built (cell_converter).
+   * - 3.15
+     - With no host nothing holds RST_N for the 200 us that the bias and VTH need, so EN
+       resetting high would not make the part harvest alone.
+     - medium
+     - EN stays the host's until the battery monitor brings a power-on reset.
+     - Not built: pending item battery_monitor.
