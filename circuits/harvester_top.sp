@@ -6,7 +6,7 @@
 
 * analog blocks
 xbias VBAT VSS ib_hyst ib_ontime ib_zcd bias
-xhyst VIN VREF VBAT VSS ib_hyst fire hysteretic
+xhyst VIN VREF VBAT VSS ib_hyst zcd_en_b start_b fire hysteretic
 xontime VIN VBAT VSS ib_ontime start_b done ton_trim3_b ton_trim2_b ton_trim1_b ton_trim0_b ontime
 xzcd LX VBAT VSS ib_zcd zcd_en_b gp zcd_gp_b zcd_a zcd_b zcd_s zcd_r zcd
 xzcd_decision VBAT VSS ib_zcd zcd_arm_b zero zcd_trim3_b zcd_trim2_b zcd_trim1_b zcd_trim0_b gp zcd_gp_b
