@@ -44,8 +44,9 @@ holdoff of up to three on-times, timed by the one-shot, follows, and it ends ear
 comparator falls, which is the normal case. No clock runs while the converter harvests. In
 ngspice the sequencer runs through Verilator.
 
-The comparator's trip window sits about 3 mV above VREF, so the mean of vIN, which lies near the
-upper trip point less half the droop of a packet, lands on VREF.
+The comparator's input pair is offset by its 60/56 width ratio, so that the mean of vIN, which
+lies near the upper trip point less half the droop of a packet, lands on VREF (input regulation
+budget, below).
 
 Input regulation budget
 -----------------------
@@ -337,20 +338,134 @@ from drain to holdoff never passes through idle, and no decoded state can start 
 on-time count of a holdoff is cleared by the done that ends the packet's energize phase.
 
 The packet counter is clocked by the end of the drain, through a gate with RST_N, so zero
-drives only the sequencer's three flip-flops and no clock tree. The serial port reads a
-Gray-coded copy of the count through two flip-flops on SCLK.
+drives only the sequencer's three flip-flops and no clock tree. The serial port keeps the
+command byte, the nine bits that CONTROL holds and one 16-bit reply register, 66 of the
+logic's 110 flip-flops. The reply register samples the Gray-coded count on the falling SCLK
+edge before the reply and converts it on the next one, so a metastable bit has a whole SCLK
+period to settle, and it rotates through the reply, so a clear adds the reported count to the
+base.
 
-The flow (flow/) runs the stock OpenROAD flow on the logic top at the slow (ss, 100 C, 1.60 V)
-and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. Every event is a clock, so that
+The flow (flow/) runs the stock OpenROAD flow on the logic top with ss, -40 C, 1.60 V as its slow
+corner and ff, -40 C, 1.95 V as its fast one, and times the result at both temperatures of each
+(ss and ff at -40 and 100 C) with a 5% derate, each slack being the worse of the two. Every event is a clock, so that
 the 2 ns bound from done and zero to the switch commands is timed through the event
 flip-flops, and paths between events are bounded by 5 ns with no hold check, because the
 events share no time base. fire falling within 5 ns of done rising remains a race that no
 timing check covers, as does the width of the self-timed go pulse.
 
+Logic in the analog runs
+------------------------
+
+The logic stays a co-simulated model in the analog runs, because as transistors it would be
+about thirty times the analog devices, but it carries its own delay and leakage at each corner.
+The flow bench writes the routed netlist's SDF at five Liberty corners, and
+harvester/logic_delay.py takes the longest path from an event (fire, done, zero, rst_n or the
+enable flip-flop) to a switch command, through at most the event's own flip-flop. The
+generated table tables/logic_delay.sp gives d_cosim's single output delay for each corner: the
+slower of the two ss corners for slow_cold (6.27 ns, ss at -40 C), tt_025C_1v80 for tt
+(2.76 ns) and the faster of the two ff corners for fast_hot (1.69 ns, ff at 100 C). The decks
+choose it by supply (slow at and below 1.7 V, fast at and above 1.9 V), so a fast process at a
+low supply gets the slow value, the longer delay. The row logic_delay_table fails when the
+table and the flow disagree by more than 0.1 ns. The longest path at every corner is RST_N's
+release to START, so the delay is pessimistic for the commands that follow done and zero.
+
+The detector's decision no longer passes through the logic. ZERO opens MP in its own driver,
+through a three-input nand of MP_ON, MN's gate sense and ZERO's inverse, and the sequencer
+follows. ZERO stays latched until ARM falls, and MP's gate stays at VBAT after the turn-off at
+all three corners, so the two cannot disagree into a packet. The driver's ZERO inverter has a
+long, weak NMOS (0.42/0.8), because without the logic in the path the decision at fast_hot fell
+below the 7 ns bound (Design failures, decision delay below 7 ns).
+
+The idle figure counts the logic's leakage from transistor-level runs at the run's own corner.
+tools/logic_leakage.py synthesizes the logic as the flow does, works out every cell's input
+levels with the flip-flops at their reset values and the pins idle (RST_N high, fire, done,
+zero, SCLK and SDI low, CS_N high), and writes the count of each cell type and input pattern
+(tables/logic_cells.csv, 536 cells in 105 patterns) and a deck with one kit cell of each pattern
+on its own supply (benches/logic_leakage.sp). The idle bench adds count times current. The
+timing Liberty is no guide: it books 2.0 nA at ff_n40C_1v95 and 4275 nA at ff_100C_1v95. Fill,
+tap and decap cells are not counted, because the kit's fill and tap cells hold no devices and
+its decap cells leak below 0.1 fA each in these models, which have no gate leakage. Note that
+the kit's two ngspice model sets disagree on the flip-flops' leakage: at ff, 70 C, 1.95 V a
+dfrtp_1 leaks 0.13 nA with the combined corner models that signoff loads and 0.77 nA with the
+older per-corner set, which would raise the fast_hot idle current by about 0.1 uA.
+
+Every co-simulated run fails when d_cosim cannot load its library or warns, because ngspice
+then runs on with the outputs at 0 and exits 0. The library is linked under a temporary name
+and moved into place, and each run folder keeps its hash.
+
+Top level
+---------
+
+circuits/harvester_top.sp is the IP as a chip uses it: exactly the datasheet's pins, with one
+co-simulated instance of the whole logic top (serial port, packet counter and sequencer), whose
+trims and EN reach the analog blocks through kit buffers. The top_level bench writes CONTROL
+(EN, on-time code 6, detector code 8) at 10 MHz through 1 kohm with 2 ns edges, reads it back,
+harvests from the 50 uW cell for 86 us, clears EN and reads PACKETS through SDO, which must
+equal the packets counted from the waveform.
+
+On-time matching
+----------------
+
+The peak current's mismatch came mostly from the force device against its tenfold copy
+(1.5/1, 61 to 69% of a 9.4 to 10.6% sigma), so the trim range ran out for a third of the ff
+parts. The force device and copy are now 6/4, the amplifier pair 36/0.15 and its mirror 1.26/6,
+and the bias diode, tail and VTH copy are built from 2/4 units. The long copy pulls about 40 fC
+from OUT as it enters saturation, which dipped OUT by 15 mV and cut iPK by a quarter. Two small
+capacitors return that charge: 17 fF from the buffered START for the fixed part and 25 fF from a
+node that swings from 0 V to vIN while START is high for the part that follows the ramp
+current. The ramp switch is a PMOS, because the NMOS switch lost its drive near VTH at 1.6 V and
+0 C. The loop keeps 74.6 to 76.2 deg of phase margin (ontime_loop).
+
+With the larger devices the peak current at code 6 spreads with a sigma of 3.5% at tt and 3.3%
+at slow_cold (production trials, 30 parts). The trim unit is 72 fF, 7.1% of CT at code 6, with
+8 fixed units, so codes 0 and 15 give 0.57 and 1.64 times CT at code 6 and nominal parts trim
+to codes 2, 6 and 12 at the ss, tt and ff processes. Half a step is 5% at slow_cold, above the
+2.5% budget line. The window has room for it, since trimmed parts stay within -6.4 and +4.9% of
+5 mA over vIN (ontime bench) against the 15% window.
+
+Energize has a limit of its own. A 10 nA bias unit switched by START charges 23 fF, and two
+inverters then pull the comparator's output low, which raises DONE. It draws nothing between
+packets, and with the cell collapsed it ends energize after 1.5 to 2.7 us (ontime_limit bench),
+above the longest normal on-time (0.9 us at 5.75 mA and vIN 0.3 V).
+
+Idle current
+------------
+
+The comparator's tail and sinks are split. About 77 nA of tail runs always, and 153 nA more
+with twice the sinks is switched in at the drains while ZCD_EN or START is high, so the latch
+keeps its ratios and hysteresis and fire still falls soon after a packet. START rises within
+nanoseconds of fire, while the latch is still settling, so the decode is starved and switches
+over 0.1 to 0.3 us, the tail turns on ahead of the sinks, and 0.4 pF on the tail takes the
+charge of the busy device's drain. The output inverter is current-limited from the bias lines,
+so its crowbar fell from 5.8 uA (tt) and 15.9 uA (fast_hot) to 0.2 and 0.33 uA peak. The
+one-shot's logic PMOS are at l=0.18, which took 109 nA off the fast_hot idle current.
+
+.. list-table:: Idle VBAT current with no packets (idle bench, E)
+   :header-rows: 1
+
+   * - Part
+     - slow_cold
+     - tt
+     - fast_hot
+   * - Analog blocks
+     - 0.509 uA
+     - 0.620 uA
+     - 0.851 uA
+   * - Logic leakage
+     - 4.5 nA
+     - 6.3 nA
+     - 28.1 nA
+   * - Total
+     - 0.513 uA
+     - 0.626 uA
+     - 0.879 uA
+
+Before these changes the same bench gave 0.668, 0.827 and 1.229 uA with no logic counted.
+
 Planted faults
 --------------
 
-Four faults are planted as patches under tests/faults/, each a slip that a designer could make,
+Five faults are planted as patches under tests/faults/, each a slip that a designer could make,
 and each is caught in CI by the check named below.
 
 .. list-table::
@@ -371,7 +486,16 @@ and each is caught in CI by the check named below.
    * - sequencer_clear_to_live_count
      - a count clear that moves the base to the live count, losing a packet that ends during
        the read
-     - row sequencer_bench (136 failures)
+     - row sequencer_bench
+   * - mp_chain_width
+     - the last stage of the MP chain written with w=1400 for its 14 fingers instead of 140
+     - row model_gate_drive (gate bench), 4.96 to 6.55 pF against 4.0
+
+The gate bench takes the loss model's gate-drive parameter, the charge that both chains draw in
+one packet, from the same run as the model bench, with a nominal packet's timing in place of
+the corner's own (3.22, 3.42 and 3.75 pF over VBAT at slow_cold, tt and fast_hot). The plan's
+loss budget gives the chains 13 pJ a packet at 1.80 V, which is the row's 4.0 pF. The chain-width
+fault raises the charge by about 60% and fails it at every corner.
 
 The MN fault moves the loss model. The model bench on the patched design at tt (signoff sim,
 2026-12-23, outside CI) read RMN 1.90 ohm instead of 0.95, the Ohmic part 51.5 pJ instead of
