@@ -15,27 +15,21 @@ rtl: build/rtl/sequencer.so build/rtl/harvester_logic.so
 # simulator's own thread. --x-initial-edge gives the reset edge at time zero that Icarus sees as
 # X to 0. vlnggen stops before its link step here, so the shared library is linked below.
 # The library is linked under a temporary name and moved into place, because a run that loads
-# it while it is written can read a broken file.
-build/rtl/sequencer.so: rtl/sequencer.sv rtl/packet_counter.sv rtl/sequencer_cosim.sv
-	rm -rf build/rtl/verilator
-	mkdir -p build/rtl/verilator
-	cd build/rtl/verilator && ngspice -b vlnggen -- --x-initial-edge --top-module sequencer_cosim \
+# it while it is written can read a broken file. Each library's top module is NAME_cosim.
+build/rtl/%.so:
+	rm -rf build/rtl/$*.verilator
+	mkdir -p build/rtl/$*.verilator
+	cd build/rtl/$*.verilator && ngspice -b vlnggen -- --x-initial-edge --top-module $*_cosim \
 	  $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	cd build/rtl/verilator/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
+	cd build/rtl/$*.verilator/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
 	  Vlng__ALL.a -pthread -latomic -o $(abspath $@).tmp
 	mv -f $@.tmp $@
 
+build/rtl/sequencer.so: rtl/sequencer.sv rtl/packet_counter.sv rtl/sequencer_cosim.sv
+
 # the logic top with its serial port, for the top level's own bench
-LOGIC_SOURCES := rtl/sequencer.sv rtl/packet_counter.sv rtl/serial_port.sv rtl/harvester_logic.sv \
+build/rtl/harvester_logic.so: rtl/sequencer.sv rtl/packet_counter.sv rtl/serial_port.sv rtl/harvester_logic.sv \
   rtl/harvester_logic_cosim.sv
-build/rtl/harvester_logic.so: $(LOGIC_SOURCES)
-	rm -rf build/rtl/verilator_top
-	mkdir -p build/rtl/verilator_top
-	cd build/rtl/verilator_top && ngspice -b vlnggen -- --x-initial-edge --top-module harvester_logic_cosim \
-	  $(abspath $^) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
-	cd build/rtl/verilator_top/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o \
-	  Vlng__ALL.a -pthread -latomic -o $(abspath $@).tmp
-	mv -f $@.tmp $@
 
 LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(wildcard layout/*.py))
 
