@@ -55,36 +55,37 @@ The mean of vIN is the comparator's upper trip point plus the overshoot while fi
 half the droop of one packet. The comparator is not trimmed, so its offset and mismatch go
 straight into the mean, which must stay within 15 mV of VREF.
 
-.. list-table:: Mean vIN and upper trip point (harvest and hysteretic benches, schematic)
+.. list-table:: Mean vIN and upper trip point (harvest bench, E, and hysteretic_mismatch bench, S, runs of 2026-12-23)
    :header-rows: 1
 
    * - corner
      - mean vIN against VREF (mV)
      - ripple (mV)
-     - upper trip against VREF (mV)
+     - upper trip against VREF, mean of 20 samples (mV)
      - overshoot less half droop (mV)
    * - tt
-     - -1.3
-     - 18.9
-     - 6.3
-     - -7.6
+     - -0.0
+     - 19.0
+     - 5.5
+     - -5.5
    * - slow_cold
-     - -0.7
-     - 20.0
-     - 7.3
-     - -8.0
+     - +1.3
+     - 18.4
+     - 6.1
+     - -4.8
    * - fast_hot
-     - -2.7
-     - 19.5
-     - 5.4
-     - -8.0
+     - -1.4
+     - 19.8
+     - 5.1
+     - -6.5
 
 The droop scales with the square of the peak current, so a peak current at either end of its
-15% window (4.25 or 5.75 mA, against about 5.1 mA in these runs) moves the last column to
-between -10.8 and -4.9 mV. The upper trip point must therefore lie between -4.2 and +19.9 mV
+15% window (4.25 or 5.75 mA, against 4.87 to 5.18 mA in these runs) moves the last column to
+between -8.8 and -2.6 mV. The upper trip point must therefore lie between -6.2 and +17.6 mV
 from VREF. The mismatch row holds the mean and three sigma of 20 samples at each corner to
--4 and +19 mV (hysteretic_mismatch bench). At tt the 20 samples gave an upper trip point of
-2.6 to 9.9 mV with a sigma of 1.8 mV, so the three-sigma span is 1.3 to 12.1 mV.
+-4 and +17 mV (hysteretic_mismatch bench), and the runs gave -0.6 to +12.0 mV. The same figures
+leave the mean of vIN between 9.4 mV below and 9.4 mV above VREF, so VREF itself must be within
+5.5 mV of 0.40 V for the mean to stay inside the specification's 15 mV.
 
 Trims
 -----
