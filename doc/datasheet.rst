@@ -584,21 +584,25 @@ the one-shot, the comparator and the bias are not drawn.
 Known limitations
 -----------------
 
-* With mismatch the on-time trim runs out. Twelve of 30 ff parts trim to code 15 and five of 30
-  ss parts to code 0 (production bench), and one ss part peaks at 5.79 mA at 0 C and 1.60 V.
+* The source must sit above VSS. The on-chip N-well-in-substrate cell, whose N-well sits 0.3 to
+  0.5 V below VSS, cannot be connected, and the inverting converter that it needs is not part of
+  this release.
+* The IP does not stop charging when VBAT reaches 1.95 V. Nothing senses VBAT.
+* The IP is not specified below VBAT 1.6 V. At 1.3 V MN conducts 1287 and 1372 ns in the first
+  two packets against 395 to 421 ns at 1.8 V (powerup bench, tt, E), about three times as long,
+  so the peak current rises far above the window.
+* VREF must come from the host within 5.5 mV of 0.40 V. The comparator's offset under mismatch
+  and the peak current's window leave the mean of VIN within 9.4 mV of VREF (design notes,
+  input regulation budget), and the specification allows 15 mV.
+* EN stays low after reset, and the IP has no power-on reset of its own, so it harvests only
+  once a host has written CONTROL.
 * The untrimmed offset of the zero-current detector spreads by 0.41 mA sigma at fast_hot
   (zcd bench, 30 samples), above the 0.35 mA planned. Over 200 fast_hot samples every part
-  trimmed into the window with detector codes 5 to 14 (make zcd_yield, sigma 0.37 mA).
-* The idle current rises to 1.23 uA at fast_hot (model bench, idle run at 70 C and 1.95 V). The
-  specification's 1.0 uA holds at typical, where it is 0.83 uA. The same current sets the
-  efficiency at 5 uW to 40.2% at fast_hot, against 60.1% at tt and 69.3% at slow_cold (model).
-* The loss model reads 0.9 to 2.3 points above the transistors at 50 uW, because it leaves out
-  the dead-time conduction, the LX capacitance's loss to the damping switch and the logic.
+  trimmed into the window with detector codes 5 to 14 (make zcd_yield, sigma 0.37 mA, on the
+  detector as it stood before the logic's delay and ZERO's path into the driver changed).
 * The gate drivers and the detector's decision stages are not drawn, so their wiring is
   estimated.
 * Through the drain phase at a 1.95 V battery LX, and with it MN's drain, holds VBAT plus at
   most 27 mV, 1.4% above the 0 to 1.95 V range in which the kit's 1.8 V device models are
   stated valid.
 * The packet count wraps after 65536 packets.
-* In three earlier runs the co-simulated sequencer lost one command and the bench stopped. The
-  cause was not found, and the fault has not been seen in the runs made since.
