@@ -22,10 +22,9 @@ xmsk nsk GP_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * early trip
 * 18 units (0.9 uA) drawn through the sense switch. They stand in for the lag of the first stage
-* and the decision behind LX, so that the trim lands near mid-scale (codes 8, 6 and 9 at tt,
-* slow_cold and fast_hot, extracted front end, no mismatch) and 30 mismatch samples use codes 2
-* to 10 at slow_cold and 5 to 13 at fast_hot, two codes spare at each end. With 16 units four
-* slow_cold samples needed code 1.
+* and the decision behind LX, so that the trim lands near mid-scale (codes 8, 7 and 10 at tt,
+* slow_cold and fast_hot, extracted front end, no mismatch) and mismatch samples keep one code
+* spare at each end (codes 1 to 14).
 xme S nb nsk VSS sky130_fd_pr__nfet_01v8 w=1 l=2 m=18 mult=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * offset trim

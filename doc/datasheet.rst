@@ -205,11 +205,12 @@ be read at least that often.
 Characteristics
 ---------------
 
-VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, cell at 50 uW and vIN 0.40 V.
+VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, source at 50 uW and vIN 0.40 V.
 Each corner's codes are those that the trim procedure finds at 27 C and 1.80 V for its
-process: on-time codes 6, 1 and 13 and detector codes 8, 6 and 9 at tt, slow_cold and fast_hot.
-The tt column is the typical value, and the slow_cold and fast_hot columns are the two
-extremes simulated, which between them hold each figure's minimum and maximum.
+process: on-time codes 6, 2 and 12 and detector codes 8, 7 and 10 at tt, slow_cold and
+fast_hot. The tt column is the typical value, and the slow_cold and fast_hot columns are the two
+extremes simulated, which between them hold each figure's minimum and maximum. Every figure
+comes from the bench runs of 2026-12-23 (make bench_times) on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -222,45 +223,45 @@ extremes simulated, which between them hold each figure's minimum and maximum.
      - Bench, source
    * - Net power into the battery
      - at least 30 uW
-     - 43.9 uW
-     - 42.7 uW
-     - 40.2 uW
+     - 44.2 uW
+     - 43.1 uW
+     - 41.2 uW
      - harvest, E
    * - Efficiency, battery power over cell power
      - at least 65%
-     - 87.7%
-     - 85.8%
-     - 81.0%
+     - 88.0%
+     - 86.3%
+     - 82.9%
      - harvest, E
    * - Efficiency from the loss model
      - within 3 points of the transistors
      - 88.6%
-     - 86.9%
-     - 83.4%
+     - 87.1%
+     - 84.2%
      - model, M
    * - Efficiency at 5 uW (stretch: at least 50%)
      -
-     - 69.3%
-     - 60.1%
-     - 40.2%
+     - 73.7%
+     - 66.8%
+     - 53.4%
      - model, M
    * - Cell power over whole packets
      - 47.5 to 52.5 uW
+     - 50.2 uW
      - 50.0 uW
-     - 49.8 uW
-     - 49.6 uW
+     - 49.7 uW
      - harvest, E
    * - Mean VIN
      - 0.385 to 0.415 V
-     - 0.3996 V
+     - 0.4013 V
+     - 0.4000 V
      - 0.3986 V
-     - 0.3976 V
      - harvest, E
    * - VIN ripple, peak to peak
      - at most 40 mV
-     - 19.2 mV
-     - 18.9 mV
-     - 18.9 mV
+     - 18.4 mV
+     - 19.0 mV
+     - 19.8 mV
      - harvest, E
    * - Packets per comparator event (20 events)
      - exactly 1
@@ -268,42 +269,36 @@ extremes simulated, which between them hold each figure's minimum and maximum.
      - 1
      - 1
      - harvest, E
-   * - Packet rate
-     -
-     - 62.2 kHz
-     - 63.0 kHz
-     - 63.2 kHz
-     - harvest, E
    * - Peak inductor current, VIN 0.3 to 0.5 V
      - 4.25 to 5.75 mA
-     - 4.81 to 5.08 mA
-     - 4.88 to 5.10 mA
-     - 4.92 to 5.13 mA
+     - 4.71 to 4.99 mA
+     - 4.91 to 5.10 mA
+     - 5.08 to 5.24 mA
      - ontime, E
    * - Inductor current at MP turn-off, trimmed at 27 C and 1.80 V, 30 mismatch samples
      - -0.4 to +0.8 mA
-     - -0.10 to 0.14 mA
+     - -0.11 to 0.18 mA
      - 0.09 to 0.32 mA
-     - 0.13 to 0.59 mA
+     - 0.07 to 0.55 mA
      - zcd, E
    * - The same at mid-scale code 8, untrimmed
      -
-     - -0.70 to 0.28 mA
-     - -0.45 to 0.75 mA
-     - 0.02 to 1.41 mA
+     - -0.75 to 0.52 mA
+     - -0.53 to 0.98 mA
+     - -0.10 to 1.66 mA
      - zcd, E
    * - Detector decision delay, first-stage trip to MP's gate
      -
-     - 12.88 ns
-     - 9.76 ns
-     - 8.03 to 8.04 ns
+     - 12.28 to 12.32 ns
+     - 9.05 to 9.06 ns
+     - 7.29 to 7.30 ns
      - zcd, E
-   * - Idle VBAT current, no packets
+   * - Idle VBAT current, no packets, logic leakage included
      - at most 1.0 uA
-     - 0.67 uA
-     - 0.83 uA
-     - 1.23 uA
-     - idle (tt) and model, E
+     - 0.51 uA
+     - 0.63 uA
+     - 0.88 uA
+     - idle, E
    * - RMN and RMP at 5 mA
      - RMN at most 1.6 ohm
      - 1.07, 5.42 ohm
@@ -312,27 +307,33 @@ extremes simulated, which between them hold each figure's minimum and maximum.
      - model, E
    * - Phase margin of the on-time amplifier
      - at least 45 deg
-     - 76.6 deg
-     - 76.7 deg
-     - 77.4 deg
+     - 74.6 deg
+     - 75.2 deg
+     - 76.2 deg
      - ontime_loop, S
+   * - Longest energize with the cell collapsed (on-time limit)
+     -
+     - 2715 ns
+     - 2087 ns
+     - 1469 ns
+     - ontime_limit, S
    * - Bias start-up after a 10 us VBAT ramp, within 5%
      - at most 100 us
-     - 22.0 us
+     - 22.3 us
      - 18.9 us
      - 16.3 us
      - startup, S
    * - Inductor emptied after RST_N in energize
      -
-     - 73.6 ns
-     - 72.5 ns
-     - 75.1 ns
+     - 78.8 ns
+     - 74.3 ns
+     - 75.8 ns
      - reset, E
    * - Time MN spends above 1.95 V and VBAT + 0.1 V at the handovers of one packet
      -
+     - 0.86 ns
      - 0.75 ns
-     - 0.74 ns
-     - 0.93 ns
+     - 0.99 ns
      - handover, E
 
 Efficiency and losses
@@ -344,14 +345,14 @@ The loss model splits each packet's energy into four parts. The Ohmic part is th
 series resistance over the whole packet, RMN over tE and RMP over tD, each with iPK squared over
 3. The gate-drive part is the charge that both chains draw from VBAT in one packet, times VBAT.
 The controller part is the charge that the one-shot and the detector draw above their idle
-current while START, EN and ARM are high, times VBAT. The quiescent part is the idle current
-times VBAT over the packet period, so it alone grows as the cell power falls. The model bench
-takes every parameter from block runs at the corner: RMN and RMP from an operating point of the
-power stage, the gate charge from a transient of the chains through one packet, the controller
-charge from the one-shot and the detector driven through one packet, the number of on-times in
-a packet from the comparator's fall after a packet, the idle current from a transient of the
-whole converter held below target, and iPK, iOFF, tE and tD from one packet of the whole
-converter at the corner's codes.
+current while START, EN and ARM are high, times VBAT. The quiescent part is the idle current,
+with the logic's leakage, times VBAT over the packet period, so it alone grows as the cell power
+falls. The model bench takes every parameter from block runs at the corner: RMN and RMP from an
+operating point of the power stage, the gate charge from a transient of the chains through one
+packet, the controller charge from the one-shot and the detector driven through one packet, the
+number of on-times in a packet from the comparator's fall after a packet, the idle current from
+the idle bench, and iPK, iOFF, tE and tD from one packet of the whole converter at the corner's
+codes.
 
 .. list-table:: Losses of one packet at 50 uW and vIN 0.40 V (model bench, M)
    :header-rows: 1
@@ -361,47 +362,46 @@ converter at the corner's codes.
      - tt
      - fast_hot
    * - Energy drawn from the cell
-     - 799 pJ
-     - 788 pJ
-     - 782 pJ
+     - 767 pJ
+     - 790 pJ
+     - 826 pJ
    * - Ohmic
-     - 50.5 pJ
+     - 47.8 pJ
      - 47.2 pJ
-     - 46.1 pJ
+     - 50.3 pJ
    * - Gate drive
      - 8.3 pJ
-     - 11.3 pJ
-     - 14.3 pJ
+     - 11.1 pJ
+     - 14.7 pJ
    * - Controller
-     - 15.1 pJ
-     - 21.2 pJ
-     - 31.8 pJ
+     - 19.3 pJ
+     - 25.5 pJ
+     - 37.1 pJ
    * - Quiescent
-     - 17.1 pJ
-     - 23.5 pJ
-     - 37.9 pJ
+     - 12.5 pJ
+     - 17.8 pJ
+     - 28.5 pJ
    * - Model efficiency
      - 88.6%
-     - 86.9%
-     - 83.4%
+     - 87.1%
+     - 84.2%
    * - Transistors (whole converter)
-     - 87.7%
-     - 85.8%
-     - 81.0%
+     - 88.0%
+     - 86.3%
+     - 82.9%
    * - Difference
-     - 0.91 points
-     - 1.10 points
-     - 2.34 points
+     - 0.58 points
+     - 0.85 points
+     - 1.29 points
    * - Model at 5 uW
-     - 69.3%
-     - 60.1%
-     - 40.2%
+     - 73.7%
+     - 66.8%
+     - 53.4%
 
-The model reads 0.9 to 2.3 points above the transistors at 50 uW. It leaves out the body
-diodes' conduction through the dead times, the energy that the LX capacitance loses to the
-damping switch after each drain, and the logic's own charge, which together make about 1% of a
-packet's energy at tt and more at fast_hot. The transistor points at 20 and 100 uW are run at
-tt alone, to keep CI within its budget.
+The model reads 0.6 to 1.3 points above the transistors at 50 uW. It leaves out the body diodes'
+conduction through the dead times, the energy that the LX capacitance loses to the damping
+switch after each drain, and the logic's own switching charge. The transistor points at 20 and
+100 uW are run at tt alone, to keep CI within its budget.
 
 Trim
 ----
@@ -417,10 +417,10 @@ one in the plot above (zcd bench, 30 mismatch samples a corner, every packet of 
 A tester sees neither current, so the production procedure reads both from LX and the pins at
 27 C and 1.80 V, with a 47 uH inductor of 5.6 ohm and VIN forced at 0.40 V.
 
-1. Release RST_N with mid-scale codes (on-time 6, detector 8) and EN set, so that packets run.
+1. Release RST_N with the reset codes (on-time 6, detector 8) and set EN, so that packets run.
 2. Measure the time for which LX sits low in a packet and the mean VIN over it. The peak
    current is (vIN/R)(1 - exp(-t R/L)), with R the inductor's 5.6 ohm and a typical RMN of
-   1 ohm. Step the on-time code by the predicted number of codes (0.24 mA a code), then one
+   1 ohm. Step the on-time code by the predicted number of codes (0.36 mA a code), then one
    code at a time toward 5 mA until it is passed, and keep the code nearest 5 mA.
 3. At that on-time code, digitize LX from MP's turn-off (LX leaving VBAT by more than 50 mV)
    for 120 ns and integrate LX minus VIN. The area divided by L is the current left when MP
@@ -430,10 +430,9 @@ A tester sees neither current, so the production procedure reads both from LX an
 
 Two to five packets set each code. ``make production_trim`` applies the procedure to 30 mismatch
 samples at each process corner in simulation, with the power stage and the detector front end
-extracted, then runs each part with its codes at 0 C and 1.60 V and at 70 C and 1.95 V (run of
-2026-12-22, about 45 CPU seconds a part as timed on the tt part without mismatch). Over every
-trial of that run the estimates lie within 0.014 mA of the simulated peak current (298 trials)
-and 0.003 mA of the simulated current at MP turn-off (251 trials).
+extracted, then runs each part with its codes at 0 C and 1.60 V and at 70 C and 1.95 V. It ran on
+2026-12-23 on the one-shot as committed, before the comparator's switched tail, the logic's
+delay table and ZERO's path into MP's driver were merged, and took 91 CPU minutes.
 
 .. list-table:: Parts trimmed by the production procedure, 30 mismatch samples a process (production bench, E)
    :header-rows: 1
@@ -443,37 +442,38 @@ and 0.003 mA of the simulated current at MP turn-off (251 trials).
      - tt process
      - ff process
    * - Peak current at 0 C and 1.60 V
-     - 4.92 to 5.79 mA
-     - 4.85 to 5.19 mA
-     - 4.72 to 5.15 mA
+     - 4.74 to 5.13 mA
+     - 4.83 to 5.10 mA
+     - 4.80 to 5.02 mA
    * - Peak current at 70 C and 1.95 V
-     - 4.94 to 5.70 mA
-     - 4.93 to 5.17 mA
-     - 4.84 to 5.13 mA
+     - 4.80 to 5.21 mA
+     - 4.97 to 5.24 mA
+     - 4.97 to 5.21 mA
    * - Current at MP turn-off at 0 C and 1.60 V
-     - -0.08 to 0.13 mA
-     - -0.05 to 0.13 mA
-     - -0.04 to 0.16 mA
+     - -0.09 to 0.08 mA
+     - -0.06 to 0.13 mA
+     - -0.09 to 0.12 mA
    * - Current at MP turn-off at 70 C and 1.95 V
-     - 0.33 to 0.62 mA
-     - 0.24 to 0.56 mA
-     - 0.21 to 0.57 mA
+     - 0.27 to 0.65 mA
+     - 0.26 to 0.60 mA
+     - 0.20 to 0.54 mA
    * - Parts inside both windows at both ends
-     - 29 of 30
+     - 30 of 30
      - 30 of 30
      - 30 of 30
    * - On-time codes
-     - 0 to 3, five parts at 0
-     - 2 to 9
-     - 8 to 15, twelve parts at 15
+     - 1 to 3
+     - 5 to 7
+     - 10 to 13
    * - Detector codes
      - 1 to 10
      - 3 to 11
-     - 5 to 12
+     - 5 to 13
 
-The part that misses is an ss part that needs an on-time code below 0: at code 0 its peak
-current is 5.72 mA at 27 C and 5.79 mA at 0 C and 1.60 V. Parts at code 0 or 15 have used up
-the on-time range.
+No part needs on-time code 0 or 15, so one code at least is spare at each end of the on-time
+range. The detector range has one code spare at its low end (an ss part at code 1) and two at
+its high end. Over every trial of that run the estimates lie within 0.011 mA of the simulated
+peak current (292 trials) and 0.004 mA of the simulated current at MP turn-off (249 trials).
 
 Noise
 -----

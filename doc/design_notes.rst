@@ -90,13 +90,13 @@ leave the mean of vIN between 9.4 mV below and 9.4 mV above VREF, so VREF itself
 Trims
 -----
 
-The on-time has a 4-bit capacitor trim built, like the fixed part of CT, from one 47.8 fF unit
-cell, so a step is 5% of CT at code 6 at every process. The trim is needed because res_high_po
+The on-time has a 4-bit capacitor trim built, like the fixed part of CT, from one 72 fF unit
+cell, so a step is 7.1% of CT at code 6 at every process. The trim is needed because res_high_po
 and the MIM capacitor move by up to +31% and -21% together across the process corners, and at
-27 C and 1.80 V it gives codes 6, 1 and 13 for the tt, ss and ff processes. The zero-current detector has a 4-bit
-offset trim with code 8 at mid-scale, because 1 mV of offset is 0.27 mA of inductor current at
-MP's lowest resistance. Its nominal trim lands on codes 8, 6 and 9 for the tt, ss and ff
-processes (zcd, no mismatch).
+27 C and 1.80 V it gives codes 6, 2 and 12 for the tt, ss and ff processes (on-time matching,
+below). The zero-current detector has a 4-bit offset trim with code 8 at mid-scale, because
+1 mV of offset is 0.27 mA of inductor current at MP's lowest resistance. Its nominal trim lands
+on codes 8, 7 and 10 for the tt, ss and ff processes (zcd, no mismatch).
 
 Bias
 ----
@@ -319,13 +319,14 @@ turn-off from the volt-seconds of LX above VIN afterwards, which equal L times t
 whichever path then carries it. Each search starts at the mid-scale code, steps by the
 predicted number of codes, then walks one code at a time until the target is passed.
 
-``make production_trim`` ran on 2026-12-22 (30 mismatch samples at each process corner,
-extracted power stage and detector front end, PRODUCTION_JOBS=5). 89 of 90 parts stayed inside
-both windows at 0 C and 1.60 V and at 70 C and 1.95 V. The one miss is the on-time range used
-up at the ss process (Design failures, trim range used up by mismatch). Twelve of the ff parts
-trim to on-time code 15, as many as the zcd bench's prediction finds, and five of the ss parts
-to code 0, against three there. The procedure's estimates lay within 0.013 mA of the simulated
-currents.
+``make production_trim`` ran on 2026-12-23 (30 mismatch samples at each process corner,
+extracted power stage and detector front end, PRODUCTION_JOBS=2, 91 CPU minutes) on the
+one-shot as committed, before the comparator's switched tail, the logic's delay table and
+ZERO's path into MP's driver were merged. All 90 parts stayed inside both windows at 0 C and
+1.60 V and at 70 C and 1.95 V, with on-time codes 1 to 13 and detector codes 1 to 13. The
+procedure's estimates lay within 0.011 mA of the simulated peak current and 0.004 mA of the
+simulated current at MP turn-off. The run before the ramp switch became a PMOS had one miss,
+an ss part at 6.13 mA at 0 C and 1.60 V (Design failures, one production part at 6.13 mA).
 
 Logic
 -----
