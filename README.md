@@ -1,40 +1,52 @@
 # Photovoltaic harvesting boost converter (SKY130)
 
-This IP charges a 1.6 to 1.95 V battery from one on-chip N-well photovoltaic cell at 0.3 to 0.5 V
-for a wearable skin-patch chip. It moves energy in fixed packets through an external 47 uH
-inductor: MN energizes the inductor from the cell until its current reaches 5 mA, MP drains it
-into the battery until the current returns to zero, and a hysteretic comparator starts one packet
-each time the cell voltage rises above a 0.40 V target. The packet rate follows the cell power
-(about 63 kHz at 50 uW) while the loss of each packet stays the same, so efficiency holds across
-input power. Every block runs from the battery.
+This IP charges a 1.6 to 1.95 V battery from a photovoltaic source at 0.3 to 0.5 V above VSS,
+for a wearable skin-patch chip. The source must be floating or return to VSS, for example an
+external cell. The specified on-chip N-well-in-substrate cell cannot be connected: its anode is
+the substrate, so a lit cell holds its N-well 0.3 to 0.5 V below VSS, where MN's drain would
+conduct more than the cell's whole photocurrent. That cell needs an inverting packet converter
+referenced to the substrate, with the same control, which is not built yet (signoff/pending,
+cell_converter).
+
+The converter moves energy in fixed packets through an external 47 uH inductor: MN energizes the
+inductor from the source until its current reaches 5 mA, MP drains it into the battery until
+the current returns to zero, and a hysteretic comparator starts one packet each time the source
+voltage rises above a 0.40 V target. The packet rate follows the source power (about 63 kHz at
+50 uW) while the loss of each packet stays the same, so efficiency holds across input power.
+Every block runs from the battery, and a serial port sets the trims and the enable and reads a
+packet counter.
 
 ```
  cell, CIN ── VIN ──┬── L 47 uH, 5.6 ohm ── LX ──┬── power_stage ──── VBAT (battery)
                     │                            │   MN to VSS, MP to VBAT,
                     │                            │   damping switch LX to VIN
                     │                            │        ▲
-                    │                            │        │ mn_on, mp_on, damp
+                    │                            │        │ mn_on, mp_on, damp, zero
  VREF ──── hysteretic ── fire ──────────► sequencer ──────┘
-                    │                      ▲  │  ▲  │
-                    └──────── ontime ─done─┘  │  │  │
+                    │   ▲ busy             ▲  │  ▲  │
+                    └───┴──── ontime ─done─┘  │  │  │
                                  ▲            │  │  │
                                  └── start ───┘  │  │
-                              zcd ──── zero ─────┘  │
+                              zcd ──── zero ─────┴──┼──► power_driver (MP off)
               (LX against VBAT) ▲                   │
                                 └─ zcd_en, zcd_arm ─┘
  bias ── nA references to hysteretic, ontime and zcd
+ SCLK, SDI, CS_N, SDO ── serial port ── trims, EN, packet count
 ```
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of the three configurations in signoff/
-on a clean clone, as CI runs it (2026-12-23, SIGNOFF PASS for harvester, power_stage and
-zcd). The sequencer and the packet counter are co-simulated through Verilator. The netlist
-column tells what was simulated: E means that the drawn blocks in the bench (the power stage
-and the detector front end) come from their extracted layout, capacitance only, and every other
-block from its schematic, S means schematic alone, M the loss model with its parameters from
-block runs (E) at the same corner, RTL the logic in Icarus and GL the routed logic with its
-delays. The limits are the specification's, except the project's own rows marked P.
+Every figure below comes from `signoff sim` of each bench of signoff/harvester.toml at the three
+corners, with the samples that its rows ask for (`make bench_times`, 2026-12-23), and from
+`signoff run` of the power stage and detector configurations, on the design as committed here.
+The whole `signoff run` of every configuration then ran in CI (see CPU time). The sequencer and
+the packet counter are co-simulated through Verilator with the routed logic's delay at each
+corner. The netlist column tells what was simulated: E means that the drawn blocks in the bench
+(the power stage and the detector front end) come from their extracted layout, capacitance
+only, and every other block from its schematic, S means schematic alone, M the loss model with
+its parameters from block runs (E) at the same corner, RTL the logic in Icarus and GL the routed
+logic with its delays. The limits are the specification's, except the project's own rows
+marked P.
 
 ![Three packets at 50 uW](doc/harvest_tt.png)
 
@@ -42,118 +54,133 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 
 | figure | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| net power into the battery at 50 uW | at least 30 uW | 42.7 uW | 43.9 uW | 40.2 uW | harvest | E |
-| efficiency | at least 65% | 85.8% | 87.7% | 81.0% | harvest | E |
-| cell power | 47.5 to 52.5 uW | 49.8 uW | 50.0 uW | 49.6 uW | harvest | E |
-| mean vIN | 0.385 to 0.415 V | 0.3986 V | 0.3996 V | 0.3976 V | harvest | E |
-| vIN ripple | at most 40 mV | 18.9 mV | 19.2 mV | 18.9 mV | harvest | E |
+| net power into the battery at 50 uW | at least 30 uW | 43.1 uW | 44.2 uW | 41.2 uW | harvest | E |
+| efficiency | at least 65% | 86.3% | 88.0% | 82.9% | harvest | E |
+| cell power | 47.5 to 52.5 uW | 50.0 uW | 50.2 uW | 49.7 uW | harvest | E |
+| mean vIN | 0.385 to 0.415 V | 0.4000 V | 0.4013 V | 0.3986 V | harvest | E |
+| vIN ripple | at most 40 mV | 19.0 mV | 18.4 mV | 19.8 mV | harvest | E |
 | packets per comparator event (20 events) | exactly 1 | 1 | 1 | 1 | harvest | E |
-| holdoff margin over fire's falling delay (P) | at least 0.3 | 1.21 | 0.84 | 1.67 | harvest | E |
-| peak current, vIN 0.3 to 0.5 V, on-time trimmed at 27 C | 4.25 to 5.75 mA | 4.88 to 5.10 mA | 4.81 to 5.08 mA | 4.92 to 5.13 mA | ontime | E |
-| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.09 to 0.32 mA | -0.10 to 0.14 mA | 0.13 to 0.59 mA | zcd | E |
-| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.45 to 0.75 mA, missed | -0.70 to 0.28 mA, missed | 0.02 to 1.41 mA, missed | zcd | E |
-| decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.76 ns | 12.88 ns | 8.03 to 8.04 ns | zcd | E |
-| MN above 1.95 V and VBAT + 0.1 V at the handovers (P) | at most 2 ns | 0.74 ns | 0.75 ns | 0.93 ns | handover | E |
-| idle VBAT current | at most 1.0 uA | 0.83 uA | | | idle | E |
+| holdoff margin over fire's falling delay (P) | at least 0.3 | 0.91 | 0.67 | 1.48 | harvest | E |
+| peak current, vIN 0.3 to 0.5 V, on-time trimmed at 27 C | 4.25 to 5.75 mA | 4.91 to 5.10 mA | 4.71 to 4.99 mA | 5.08 to 5.24 mA | ontime | E |
+| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.09 to 0.32 mA | -0.11 to 0.18 mA | 0.07 to 0.55 mA | zcd | E |
+| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.53 to 0.98 mA, missed | -0.75 to 0.52 mA, missed | -0.10 to 1.66 mA, missed | zcd | E |
+| decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.05 to 9.06 ns | 12.28 to 12.32 ns | 7.29 to 7.30 ns | zcd | E |
+| MN above 1.95 V and VBAT + 0.1 V at the handovers (P) | at most 2 ns | 0.75 ns | 0.86 ns | 0.99 ns | handover | E |
+| idle VBAT current, logic leakage included | at most 1.0 uA | 0.63 uA | | | idle | E |
+| the same at fast_hot (P) | at most 1.0 uA | | | 0.88 uA | idle | E |
 | packets with vIN held below target (P) | 0 | 0 | 0 | 0 | idle | E |
-| phase margin of the on-time amplifier | at least 45 deg | 76.7 deg | 76.6 deg | 77.4 deg | ontime_loop | S |
-| bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | 22.0 us | 16.3 us | startup | S |
+| phase margin of the on-time amplifier | at least 45 deg | 75.2 deg | 74.6 deg | 76.2 deg | ontime_loop | S |
+| on-time limit with the cell collapsed (P) | 1100 to 3000 ns | 2087 ns | 2715 ns | 1469 ns | ontime_limit | S |
+| bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | 22.3 us | 16.3 us | startup | S |
 | settled bias current against its design value (P) | at most 20% | 0.8% | 11.4% | 16.8% | startup | S |
-| upper trip mean and 3 sigma against VREF, 20 samples (P) | -4 to +19 mV | 1.3 to 12.1 mV | 2.1 to 13.3 mV | 0.7 to 10.9 mV | hysteretic_mismatch | S |
-| inductor emptied after RST_N in energize (P) | at most 150 ns | 72.5 ns | 73.6 ns | 75.1 ns | reset | E |
+| bias settling after the end of a 1 ms VBAT ramp (P) | at most 100 us | 0 us | 0 us | 0 us | startup_ramp | S |
+| upper trip mean and 3 sigma against VREF, 20 samples (P) | -4 to +17 mV | -0.3 to 11.2 mV | 0.2 to 12.0 mV | -0.6 to 10.7 mV | hysteretic_mismatch | S |
+| inductor emptied after RST_N in energize (P) | at most 150 ns | 74.3 ns | 78.8 ns | 75.8 ns | reset | E |
 | packets while RST_N is held in a power-up (P) | 0 | 0 | 0 | 0 | powerup | E |
-| longest MN conduction through power-up (P) | at most 1600 ns | 421 ns | 571 ns | 313 ns | powerup | E |
-| model efficiency against the transistors at 50 uW | at most 3 points | 1.10 | 0.91 | 2.34 | model | M |
-| model efficiency at 5 uW (stretch) | at least 50% | 60.1% | 69.3% | 40.2%, missed | model | M |
+| longest MN conduction through power-up (P) | at most 1600 ns | 435 ns | 582 ns | 325 ns | powerup | E |
+| model efficiency against the transistors at 50 uW | at most 3 points | 0.85 | 0.58 | 1.29 | model | M |
+| model efficiency at 5 uW (stretch) | at least 50% | 66.8% | 73.7% | 53.4% | model | M |
+| gate chains' charge a packet over VBAT (P) | at most 4.0 pF | 3.42 pF | 3.22 pF | 3.75 pF | gate | E |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | RTL |
+| top level: control read back wrong, packets before EN, count against waveform (P) | 0 | 0, 0, 0 | | | top_level | E |
+| top level: packets harvested through the pins (P) | at least 4 | 6 | | | top_level | E |
 | logic bench on the routed netlist, slow and fast (P) | 0 failures | 0 | | | flow | GL |
-| logic routed: violations; setup and hold slack, slow; the same, fast | 0; at least 0 | 0; 0.110, 0.590 ns; 1.368, 0.182 ns | | | flow | |
-| RMN, power stage alone (P) | at most 1.6 ohm | 1.01 ohm | 1.07 ohm | 0.95 ohm | switches | E |
+| violations left by the router | 0 | 0 | | | flow | |
+| worst setup slack, slow and fast | at least 0 | 0.103 ns, 1.402 ns | | | flow | |
+| worst hold slack, slow and fast | at least 0 | 0.597 ns, 0.190 ns | | | flow | |
+| logic delay table against the flow (P) | at most 0.1 ns | 0.0004 ns | | | flow | |
+| RMN, power stage alone (P) | at most 1.6 ohm | 0.95 ohm | 1.07 ohm | 1.01 ohm | switches | E |
 | static trip at code 8, detector alone (P) | 0.8 to 7.0 mV | 4.57 mV | 5.82 mV | 3.97 mV | front | E |
 
 The trim procedure of each run sets the on-time code at 27 C and 1.80 V for the corner's
-process (codes 6, 1 and 13 at tt, slow_cold and fast_hot) and the detector code the same way
-(8, 6 and 9 without mismatch). The power stage and the detector front end pass DRC in KLayout
-and Magic, LVS in netgen and extraction. Each of the four planted faults is caught: the layout
-fault (a Kelvin tap moved to the wrong column) fails LVS, the circuit fault with the bias
-start-up capacitor tied to VBAT fails the settled bias current row, the circuit fault with MN
-drawn and written at 40 fingers instead of 80 (RMN, a parameter of the model's Ohmic part,
-doubles) fails the MN resistance row, and the logic fault (a count clear that drops a packet
-ending during the read) fails the sequencer bench.
+process (codes 6, 2 and 12 at tt, slow_cold and fast_hot) and the detector code the same way
+(8, 7 and 10 without mismatch). The logic's delay in the analog runs is 2.76, 6.27 and 1.69 ns
+at tt, slow_cold and fast_hot, the longest event-to-switch path of the routed netlist at the
+matching Liberty corner. The power stage and the detector front end pass DRC in KLayout and
+Magic, LVS in netgen and extraction. Each of the five planted faults is caught: the layout fault
+(a Kelvin tap moved to the wrong column) fails LVS, the circuit fault with the bias start-up
+capacitor tied to VBAT fails the settled bias current row, the circuit fault with MN drawn and
+written at 40 fingers instead of 80 fails the MN resistance row, the circuit fault with the MP
+chain's last stage written ten times too wide fails the row on the loss model's gate-drive
+charge, and the logic fault (a count clear that drops a packet ending during the read) fails
+the sequencer bench.
 
 The datasheet (doc/datasheet.rst) gives the loss split at each corner, the production trim and
-the share of parts it brings inside both windows, the noise estimates and the logic's timing.
+the share of parts it brings inside both windows, the noise estimates, the logic's timing and
+what the IP does not do yet.
 
-`signoff run --release`, tried on each configuration on the CI clone (2026-12-23), ended
-SIGNOFF PASS for all three: no locked row and no check is open. A release is still not cut,
-because the project's own items below stand in signoff/pending, and the project cuts no
-release while one does. These items are open:
+`make production_trim` brought all 90 parts (30 mismatch samples at each process) inside both
+windows at 0 C and 1.60 V and at 70 C and 1.95 V, with on-time codes 1 to 13 and no part at code 0
+or 15. It ran on the one-shot as committed, before the comparator's switched tail, the logic's
+delay table and ZERO's path into MP's driver were merged. The last two move the current at MP
+turn-off, which the zcd bench above measures on the present design.
 
-* With mismatch the on-time trim runs out at both ends. In `make production_trim` 12 of 30 ff
-  parts trim to code 15 and 5 of 30 ss parts to code 0, and one ss part peaks at 5.79 mA at
-  0 C and 1.60 V, outside the window.
+`signoff run --release` was not run on this design. A release is not cut while the project's
+own items stand in signoff/pending:
+
+* The inverting converter for the N-well cell, the battery monitor with its power-on reset, the
+  cold start and power-point tracking are not built.
 * The gate drivers and the detector's decision stages are simulated as schematic with
   estimated wire loads, because they are not drawn yet.
 
-The untrimmed spread of the detector is 0.41 mA sigma at fast_hot (30 samples of the run
-above), against the 0.35 mA planned. `make zcd_yield`, run apart from CI on 2026-12-22 on the
-same design (200 samples at fast_hot, extracted front end, 164 CPU minutes), found no part that
-the trim cannot bring into the window, a sigma of 0.37 mA, and detector codes 5 to 14.
+The untrimmed spread of the detector is 0.44 mA sigma at fast_hot (30 samples of the run
+above), against the 0.35 mA planned, and the trim brings every sample inside the window with
+detector codes 1 to 14. `make zcd_yield` ran on 2026-12-22 on the detector as it stood before
+ZERO was taken into MP's driver (200 samples at fast_hot, 164 CPU minutes) and found no part that
+the trim cannot bring into the window.
 
-In three runs the co-simulated sequencer lost one command, once with Icarus and twice with
-Verilator, and the bench stopped. The same decks ran correctly when repeated, and the cause is
-not found (doc/design_failures.rst, Benches). The packet, harvest and idle decks now give the
-sequencer a reset edge inside the run. The fault has not been seen in the runs made since (three
-whole CI runs, zcd_yield, step_check, crossings, ontime_step and production_trim), but it was
-never reproduced, so that is no proof of a cure.
+A co-simulated sequencer lost one command in three earlier runs. The runs now fail whenever the
+library fails to load or d_cosim warns, and the library is never rewritten in place, which is
+the likeliest cause found (doc/design_failures.rst, Benches).
 
 ## CPU time
 
-Each bench's CPU time is measured with /usr/bin/time around `signoff sim` of that bench at
-all three corners, with the samples that its rows ask for, or around the bench's script for
-the flow and the sequencer. The zcd and harvest benches were timed on the present detector,
-the model, flow and sequencer benches on the present logic, and the others on an earlier
-build, with the earlier detector, so the sum below is only a guide. The make targets outside
-CI take about 70 CPU minutes (production_trim, estimated from one part) and 13 CPU seconds
-(noise).
-
-The whole of CI (`.ci/run` on a clean clone of b9fc191, with an empty HOME) took 114.9 CPU
-minutes (6722 s user, 170 s system) and 19 min 19 s on 8 cores, so 2 cores need at least 58
-minutes. The two runs before it, on the same design, took 116.9 and 117.6 CPU minutes. Earlier
-runs moved by up to 15% from run to run on the same design.
+Each bench's CPU time was measured with /usr/bin/time around `signoff sim` of that bench at the
+three corners, with the samples that its rows ask for, or at one corner for the benches without
+corners (`make bench_times` on this design, 2026-12-23, four benches at a time on 8 cores). The
+machine was loaded well beyond its cores while they ran, and the times read high against a quiet
+run: the ontime bench took 374 s there and about 260 s alone. The model bench's typical run
+reached its 20-minute time-out in that load, after its 50 uW figures, so its time-out is now 40
+minutes and its typical run was timed again alone. The power stage and detector configurations
+were timed with `signoff run`. The make targets outside CI take about 91 CPU minutes
+(production_trim) and 13 CPU seconds (noise).
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
-| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 4256 |
-| model | trims, block runs and the whole converter at 50 uW at each corner, and at 20 and 100 uW at tt | 1266 |
-| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 707 |
-| flow | the logic through the stock OpenROAD flow, timing at slow and fast, and the logic bench on the routed netlist at both | 265 |
-| powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 177 |
-| ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 163 |
-| reset | RST_N in energize and the restart, at each corner | 130 |
-| hysteretic_mismatch | comparator trip points, 20 mismatch samples at each corner | 129 |
-| idle | whole converter with vIN held below target, at each corner | 19 |
-| handover | power stage and driver through one packet at a 0.05 ns step, at each corner | 13 |
-| hysteretic | one packet's vIN waveform through the cell at slow_cold | 7 |
-| startup | bias after a 10 us VBAT ramp, at each corner | 6 |
+| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 5847 |
+| model | trims, block runs and the whole converter at 50 uW at each corner, and at 20 and 100 uW at tt | 716 at tt alone; 1637 for slow_cold, fast_hot and the cut typical run |
+| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 1228 |
+| ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 374 |
+| flow | the logic through the stock OpenROAD flow, timing at five Liberty corners, and the logic bench on the routed netlist at slow and fast | 328 |
+| powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 302 |
+| reset | RST_N in energize and the restart, at each corner | 236 |
+| idle | whole converter with vIN held below target, and the logic's cells, at each corner | 231 |
+| hysteretic_mismatch | comparator trip points, 20 mismatch samples at each corner | 195 |
+| top_level | the top level through its pins at tt: serial writes, 86 us of harvest, the count read back | 128 |
+| hysteretic | one packet's vIN waveform through the cell at each corner (slow_cold alone in CI) | 35 |
+| handover | power stage and driver through one packet at a 0.05 ns step, at each corner | 17 |
+| gate | both gate chains through one packet, at each corner | 8 |
+| sequencer | the logic's self-checking bench and reset test in Icarus | 8 |
+| ontime_limit | one-shot with the cell collapsed, at each corner | 6 |
+| startup | bias after a 10 us VBAT ramp, at each corner | 5 |
+| startup_ramp | bias after a 1 ms VBAT ramp, at each corner | 4 |
 | ontime_loop | loop gain of the on-time amplifier, at each corner | 2 |
-| sequencer | the logic's self-checking bench and reset test in Icarus | 7 |
-| all benches of the converter's configuration | | 7148 (119.1 min) |
-| signoff run of the power stage configuration | DRC, LVS, extraction, RMN and RMP at each corner, both planted faults | 22 |
-| signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 46 |
+| signoff run of the power stage configuration | DRC, LVS, extraction, RMN at each corner, both planted faults | 18 |
+| signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 53 |
 
 ## Blocks
 
 | block | file | function |
 |---|---|---|
 | power_stage | circuits/power_stage.sp, layout/power_stage.py | MN (800 um) and MP (900 um) as finger arrays in guard rings, with Kelvin taps for the detector; drawn |
-| power_driver | circuits/power_driver.sp | tapered gate chains with break-before-make sensed at the gates, damping switch from LX to VIN |
-| ontime | circuits/ontime.sp | one-shot whose ramp current is 10 vIN/RT, so the peak current holds across vIN, with a 4-bit capacitor trim built from one unit cell |
+| power_driver | circuits/power_driver.sp | tapered gate chains with break-before-make sensed at the gates, ZERO opening MP directly, damping switch from LX to VIN |
+| ontime | circuits/ontime.sp | one-shot whose ramp current is 10 vIN/RT, so the peak current holds across vIN, with a 4-bit capacitor trim built from one unit cell and a maximum on-time |
 | zcd | circuits/zcd.sp, layout/zcd.py | detector front end: common-gate pair of LX against VBAT through a sense replica of MP, common-centroid loads; drawn |
 | zcd_decision | circuits/zcd_decision.sp | the detector's second stage, seen latch, blanking, early-trip sinks and 4-bit offset trim |
-| hysteretic | circuits/hysteretic.sp | PMOS-input comparator with a cross-coupled load, firing packets when vIN rises above VREF |
+| hysteretic | circuits/hysteretic.sp | PMOS-input comparator with a cross-coupled load, firing packets when vIN rises above VREF, with its tail raised while a packet or holdoff runs |
 | bias | circuits/bias.sp | weak-inversion beta multiplier with start-up, 50 nA references |
-| harvester | circuits/harvester.sp | top level, with the sequencer as a d_cosim instance behind kit buffers |
+| harvester_top | circuits/harvester_top.sp | the IP's top level with the datasheet's pins, the whole logic as one d_cosim instance |
+| harvester | circuits/harvester.sp | analog level with the trims and EN as pins, the sequencer and counter as a d_cosim instance, used by most benches |
 | sequencer | rtl/sequencer.sv | event-driven packet sequencer with a holdoff of up to three on-times, no free-running clock |
 | serial port | rtl/serial_port.sv | 24-bit frames that write the trims and EN and read or clear the packet count |
 | packet counter | rtl/packet_counter.sv | 16-bit count of finished packets, with a Gray-coded copy for the port |
@@ -167,43 +194,50 @@ The two layout plots are drawn from the GDS that `make layout` writes, by tools/
 
 ## Top-level pins
 
+circuits/harvester_top.sp has exactly these pins.
+
 | pin | direction | function |
 |---|---|---|
 | VBAT | supply | battery, 1.6 to 1.95 V |
 | VSS | supply | ground |
-| VIN | input | cell and input capacitor, 0.3 to 0.5 V |
+| VIN | input | source and input capacitor, 0.3 to 0.5 V above VSS |
 | LX | inout | switching node to the inductor |
-| VREF | input | regulation target, 0.40 V |
+| VREF | input | regulation target, 0.40 V within 5.5 mV |
 | RST_N | input | resets the logic, opens both switches and closes the damping switch |
 | SCLK, SDI, CS_N | input | serial port, mode 0, at most 10 MHz |
-| SDO | output | serial port data |
+| SDO | output | serial port data, driven at all times |
 
 RST_N must be held low for 200 us after VBAT reaches 1.6 V, so that the bias, the on-time
-amplifier and its threshold have settled before the first packet. The register map and the
-frame are in the datasheet (doc/datasheet.rst). The register's trims and EN are static while
-packets run, so the analog benches drive those nets of circuits/harvester.sp as static inputs,
-and only the sequencer and the packet counter are co-simulated.
+amplifier and its threshold have settled before the first packet. EN is low after reset, and
+the host must write the part's own trim codes before it sets EN. The register map and the frame
+are in the datasheet (doc/datasheet.rst). The register's trims and EN are static while packets
+run, so most benches drive those nets of circuits/harvester.sp as static inputs, and the
+top_level bench runs the whole top level through its pins.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice 45 with d_cosim and its vlnggen script, Verilator and a C++ compiler (the sequencer in
+ngspice 45 with d_cosim and its vlnggen script, Verilator and a C++ compiler (the logic in
 ngspice), Icarus Verilog (the logic's own benches), Yosys, OpenROAD and OpenROAD-flow-scripts
 under `$FLOW_HOME` (the logic's flow), Magic, netgen and KLayout (called by signoff), and the
-SKY130 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
-item is on the pending list (signoff/pending).
+SKY130 PDK under `$PDK_ROOT`. Only a verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means
+that every failing item is on the pending list (signoff/pending).
 
 | command | what it does |
 |---|---|
-| `make harvest` | sets up, builds the sequencer, draws and extracts the drawn blocks and runs the whole converter at typical |
+| `make harvest` | sets up, builds the co-simulation libraries, draws and extracts the drawn blocks and runs the whole converter at typical |
 | `make test` | the same set-up, the Python tests and `signoff run` on each configuration in signoff/ |
 | `make layout`, `make extract` | GDS of the drawn blocks under build/layout, and their extraction with parallel fingers merged |
 | `make step_check`, `make fine_harvest` | each command bench at its step and at half of it, and the harvest at a 2 ns cap at every corner |
 | `make ontime_step`, `make crossings` | the harvest with the on-time code one step off, and each block's shortest bench at the crossings of the ranges |
 | `make zcd_yield` | 200 detector samples at fast_hot and the share that cannot be trimmed into the window |
 | `make production_trim` | the production trim of 30 mismatch samples at each process corner, from LX alone, and each part's codes at both ends of temperature and supply |
+| `make reset_codes` | one packet with CONTROL's reset codes at each corner, for the datasheet's power-up section |
+| `make bench_times` | each bench of the converter's configuration at the three corners under /usr/bin/time, for the CPU table |
 | `make noise` | input-referred noise estimates of both comparators from .noise, schematic, at the three corners |
-| `make flow` | the logic through the stock OpenROAD flow, its slack at slow and fast, and the gate-level bench |
+| `make flow` | the logic through the stock OpenROAD flow, its slack at slow and fast, the event-to-switch delays and the gate-level bench |
+| `make logic_delay` | the analog runs' logic delay table (tables/logic_delay.sp) from the last `make flow` |
+| `make logic_leakage` | the logic's cell counts in their reset state and the leakage deck of the idle bench, from a synthesis of the logic |
 | `make sequencer` | the sequencer's self-checking bench and reset test in Icarus |
 | `make plots`, `make tables` | the figures in doc/ and the device tables in tables/ |
 
@@ -213,14 +247,14 @@ CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
 | folder | contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and the top level |
-| rtl/ | the sequencer, the serial port, the packet counter, the logic top and the co-simulation wrapper |
+| circuits/ | one SPICE subcircuit a block, the analog level and the top level |
+| rtl/ | the sequencer, the serial port, the packet counter, the logic top and the co-simulation wrappers |
 | flow/ | the stock OpenROAD flow's configuration, constraints and bench script |
 | layout/ | gdstk scripts of the drawn blocks |
-| tools/ | finger merging of extracted netlists, the step comparison and the plot scripts |
+| tools/ | finger merging of extracted netlists, the logic's leakage tables, the step comparison, the bench timer and the plot scripts |
 | benches/ | ngspice decks run by signoff, the block benches (blocks/) and the sequencer benches |
-| harvester/ | the measurements and trim searches that the benches use, the loss model and the production trim |
-| tables/ | gm/ID, current density, gain and inverter delay tables, with their generator |
+| harvester/ | the measurements and trim searches that the benches use, the logic delay table, the loss model and the production trim |
+| tables/ | gm/ID, current density, gain and inverter delay tables, the logic's delay and cell tables, with their generators |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, and the planted faults (faults/) |
-| doc/ | design notes, design review and design failures |
+| tests/ | tests of the measurement code, their inputs (cases/) and recorded runs (fixtures/), and the planted faults (faults/) |
+| doc/ | datasheet, design notes, design review and design failures |
