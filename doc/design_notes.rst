@@ -190,7 +190,7 @@ current by at most 0.001 mA between 2 and 1 ns at tt and fast_hot.
 The figures added on 2026-12-23 were checked the same way at one corner each, with every step
 halved: the gate bench moved by 0.1% (tt and fast_hot), the on-time limit by 0.06 ns (tt), the
 top-level bench's counts not at all (tt), the slow-ramp start-up by 0.4 us (tt), the idle current
-by under 1 nA (fast_hot), the decision delay by at most 0.015 ns (fast_hot) and the peak current
+by about 1 nA (fast_hot), the decision delay by at most 0.012 ns (fast_hot) and the peak current
 by at most 0.0034 mA (tt). ``make step_check`` and ``make fine_harvest`` were not run again on
 the present design.
 
