@@ -40,10 +40,11 @@ A packet runs through four states of the sequencer.
      - the comparator fires while the sequencer is armed and enabled
    * - energize
      - MN closed, one-shot running, detector biased
-     - the one-shot's DONE, at 5 mA in the inductor
+     - the one-shot's DONE, at 5 mA in the inductor, or its on-time limit after about 1.5 to
+       2.7 us
    * - drain
      - MP closed, detector armed
-     - the detector's ZERO, with the inductor current near +0.2 mA
+     - the detector's ZERO, with the inductor current near +0.2 mA, which opens MP in its driver
    * - holdoff
      - damping switch closed, one-shot timing
      - the comparator's output falls, or three on-times pass
@@ -54,6 +55,8 @@ falls about 1 to 1.4 us after a packet starts, later than the packet ends, so ne
 packet is followed by a short holdoff. If the comparator stays high through three on-times
 (a weak packet, or more light than the design point), the holdoff ends there and the next
 packet follows at once.
+The comparator's tail and sinks are raised while a packet or a holdoff runs, so that its output
+falls soon after the packet, and drop back to about a third between packets.
 Both switches open and the damping switch closes while RST_N is low, and the inductor then
 empties through MP's body diode into the battery. EN low lets the packet in flight finish.
 
