@@ -39,7 +39,8 @@ packet counter.
 Every figure below comes from `signoff sim` of each bench of signoff/harvester.toml at the three
 corners, with the samples that its rows ask for (`make bench_times`, 2026-12-23), and from
 `signoff run` of the power stage and detector configurations, on the design as committed here.
-The whole `signoff run` of every configuration then ran in CI (see CPU time). The sequencer and
+The whole `signoff run` of every configuration then ran in CI and gave the same figures (see CPU
+time). The sequencer and
 the packet counter are co-simulated through Verilator with the routed logic's delay at each
 corner. The netlist column tells what was simulated: E means that the drawn blocks in the bench
 (the power stage and the detector front end) come from their extracted layout, capacitance
@@ -134,6 +135,12 @@ library fails to load or d_cosim warns, and the library is never rewritten in pl
 the likeliest cause found (doc/design_failures.rst, Benches).
 
 ## CPU time
+
+The whole of CI (`.ci/run` on a clean clone of a077c98, with an empty HOME) took 134.7 CPU
+minutes (7905 s user, 177 s system) and 22 min 42 s on 8 cores, so 2 cores need at least 68
+minutes. It ended SIGNOFF PASS for harvester (46 of 46 spec items, faults 3 of 3), power_stage
+and zcd, and every figure that it shares with the bench runs below is the same to the last
+digit. The plots come from that run (`make plots`).
 
 Each bench's CPU time was measured with /usr/bin/time around `signoff sim` of that bench at the
 three corners, with the samples that its rows ask for, or at one corner for the benches without
