@@ -44,7 +44,7 @@ xmbusyn busy idle VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * input pair
 * body tied to the common source, vsg about 0.74 v at 38 na, gm/id about 22 (pfet table, l=1, vgs 0.76)
-* the 60/56 width ratio places the trip window about 3 mV above VREF, so the regulated mean lands on VREF
+* the 60/56 width ratio offsets the pair, so the mean of vIN, upper trip less half the droop, lands on VREF
 * 60 um2 a side for about 0.8 mV sigma of the pair
 xminp sinp VIN tail tail sky130_fd_pr__pfet_01v8 w=60 l=1 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
 xminn sinn VREF tail tail sky130_fd_pr__pfet_01v8 w=56 l=1 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
