@@ -146,7 +146,8 @@ Each bench's CPU time was measured with /usr/bin/time around `signoff sim` of th
 three corners, with the samples that its rows ask for, or at one corner for the benches without
 corners (`make bench_times` on this design, 2026-12-23, four benches at a time on 8 cores). The
 machine was loaded well beyond its cores while they ran, and the times read high against a quiet
-run: the ontime bench took 374 s there and about 260 s alone. The model bench's typical run
+run: the ontime bench took 374 s there for its nine runs, and one of them (tt, vIN 0.40 V) took
+29 s alone. The model bench's typical run
 reached its 20-minute time-out in that load, after its 50 uW figures, so its time-out is now 40
 minutes and its typical run was timed again alone. The power stage and detector configurations
 were timed with `signoff run`. The make targets outside CI take about 91 CPU minutes
