@@ -407,10 +407,13 @@ Top level
 
 circuits/harvester_top.sp is the IP as a chip uses it: exactly the datasheet's pins, with one
 co-simulated instance of the whole logic top (serial port, packet counter and sequencer), whose
-trims and EN reach the analog blocks through kit buffers. The top_level bench writes CONTROL
-(EN, on-time code 6, detector code 8) at 10 MHz through 1 kohm with 2 ns edges, reads it back,
-harvests from the 50 uW cell for 86 us, clears EN and reads PACKETS through SDO, which must
-equal the packets counted from the waveform.
+trims and EN reach the analog blocks through kit buffers. The top_level bench drives the pins at
+10 MHz through 1 kohm with 2 ns edges. It first writes CONTROL with EN low and every trim bit
+inverted (on-time code 9, detector code 7) and reads it back, because the codes of record at tt
+equal CONTROL's reset value and would not show a trim bit that never moves. It then writes EN
+with on-time code 6 and detector code 8, reads them back, harvests from the 50 uW cell for
+86 us, clears EN and reads PACKETS through SDO, which must equal the packets counted from the
+waveform. The trim nets are checked against both writes.
 
 On-time matching
 ----------------

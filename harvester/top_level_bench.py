@@ -8,14 +8,21 @@ from harvester.waveform import MeasurementError, read_wrdata, sample
 TON_CODE = 6
 ZCD_CODE = 8
 
+# The trims find CONTROL's reset codes at tt, so a first write with every trim bit inverted and
+# EN low shows that each bit follows the port before the codes of record are written.
+PROBE_TON_CODE = TON_CODE ^ 0xF
+PROBE_ZCD_CODE = ZCD_CODE ^ 0xF
+
 # the logic may start a packet before the reset edge at 10 ns, so packets are counted after it
 RESET = 20e-9
 RELEASE = 1e-6
-WRITE = 1.5e-6
-READ_CONTROL = 4.5e-6
-STOP_ENABLE = 90e-6
-READ_COUNT = 97e-6
-STOP = 100e-6
+PROBE_WRITE = 1.5e-6
+PROBE_READ = 4.5e-6
+WRITE = 7.5e-6
+READ_CONTROL = 10.5e-6
+STOP_ENABLE = 96e-6
+READ_COUNT = 103e-6
+STOP = 106e-6
 STEP_NS = 5.0
 
 VECTORS = [
@@ -32,12 +39,14 @@ VECTORS = [
 ]
 
 
-def control_word(enable):
-    return (top_level.EN if enable else 0) | (ZCD_CODE << 4) | TON_CODE
+def control_word(enable, ton_code=TON_CODE, zcd_code=ZCD_CODE):
+    return (top_level.EN if enable else 0) | (zcd_code << 4) | ton_code
 
 
 def frames():
     return [
+        (PROBE_WRITE, top_level.frame_word(True, top_level.CONTROL, control_word(False, PROBE_TON_CODE, PROBE_ZCD_CODE))),
+        (PROBE_READ, top_level.frame_word(False, top_level.CONTROL, 0)),
         (WRITE, top_level.frame_word(True, top_level.CONTROL, control_word(True))),
         (READ_CONTROL, top_level.frame_word(False, top_level.CONTROL, 0)),
         (STOP_ENABLE, top_level.frame_word(True, top_level.CONTROL, control_word(False))),
@@ -54,8 +63,8 @@ def deck(header_text, netlist, step=STEP_NS):
         f".include {netlist}",
         f".include {spice.ROOT}/circuits/harvester_top.sp",
         f".include {spice.ROOT}/tables/logic_delay.sp",
-        f".model harvester_logic_cosim d_cosim simulation=\"{spice.ROOT}/build/rtl/harvester_logic.so\" "
-        "delay={logic_delay}",
+        f".model harvester_logic_cosim d_cosim delay={{logic_delay}} "
+        f"simulation=\"{spice.ROOT}/build/rtl/harvester_logic.so\"",
         "vbat_source bat 0 {vdd}",
         "rbat bat vbat 0.5",
         "cbat vbat 0 1u",
@@ -104,20 +113,29 @@ def code(columns, names, moment, vdd):
     return value
 
 
+def trims(columns, moment, vdd):
+    """On-time and detector codes on the trim nets at moment."""
+    return (code(columns, ["ton3", "ton2", "ton1", "ton0"], moment, vdd),
+            code(columns, ["zcd3", "zcd2", "zcd1", "zcd0"], moment, vdd))
+
+
 def figures(columns, vdd):
     time = columns["time"]
     if time[-1] < STOP * 0.999:
         raise MeasurementError(f"the run ended at {time[-1]:g} s, before {STOP:g} s")
+    probe = top_level.reply(time, columns["sdo"], PROBE_READ, vdd)
     control = top_level.reply(time, columns["sdo"], READ_CONTROL, vdd)
     count = top_level.reply(time, columns["sdo"], READ_COUNT, vdd)
     packets = top_level.packets(time, columns["mn_on"], vdd, RELEASE, READ_COUNT)
     early = top_level.packets(time, columns["mn_on"], vdd, RESET, top_level.frame_end(WRITE))
-    moment = (READ_CONTROL + STOP_ENABLE) / 2
-    trims = (code(columns, ["ton3", "ton2", "ton1", "ton0"], moment, vdd),
-             code(columns, ["zcd3", "zcd2", "zcd1", "zcd0"], moment, vdd))
+    probe_trims = trims(columns, (PROBE_READ + WRITE) / 2, vdd)
+    written_trims = trims(columns, (READ_CONTROL + STOP_ENABLE) / 2, vdd)
+    probe_error = probe != control_word(False, PROBE_TON_CODE, PROBE_ZCD_CODE) or \
+        probe_trims != (PROBE_TON_CODE, PROBE_ZCD_CODE)
+    written_error = control != control_word(True) or written_trims != (TON_CODE, ZCD_CODE)
     return {
         "control_read": control,
-        "control_error": int(control != control_word(True) or trims != (TON_CODE, ZCD_CODE)),
+        "control_error": int(probe_error) + int(written_error),
         "packets": packets,
         "packets_before_enable": early,
         "count_read": count,

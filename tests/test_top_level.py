@@ -72,21 +72,37 @@ def test_packets_counts_rising_edges_in_the_window():
     assert top_level.packets(time, mn_on, VDD, 0.5e-6, 9e-6) == 4
 
 
-def test_bench_figures_from_a_made_up_run():
+def made_up_run():
+    """A run in which the port answers as designed: the inverted codes, then the codes of record."""
     time = np.arange(0, top_level_bench.STOP + 1e-9, 1e-9)
-    mn_on = np.where((time > 10e-6) & (time < 80e-6) & ((time % 15e-6) < 0.6e-6), VDD, 0.0)
+    mn_on = np.where((time > 15e-6) & (time < 85e-6) & ((time % 15e-6) < 0.6e-6), VDD, 0.0)
     sdo = np.zeros_like(time)
-    for start, word in ((top_level_bench.READ_CONTROL, 0x0186), (top_level_bench.READ_COUNT, 5)):
+    for start, word in ((top_level_bench.PROBE_READ, 0x0079), (top_level_bench.READ_CONTROL, 0x0186),
+                        (top_level_bench.READ_COUNT, 5)):
         for index in range(16):
             fall = start + (top_level.COMMAND_BITS + index) * top_level.PERIOD
             sdo[time >= fall] = VDD * ((word >> (15 - index)) & 1)
-    trims = {"ton3": 0, "ton2": 1, "ton1": 1, "ton0": 0, "zcd3": 1, "zcd2": 0, "zcd1": 0, "zcd0": 0}
     columns = {"time": time, "mn_on": mn_on, "sdo": sdo}
-    columns.update({name: np.full_like(time, VDD * bit) for name, bit in trims.items()})
+    written = time > top_level.frame_end(top_level_bench.WRITE)
+    probed = time > top_level.frame_end(top_level_bench.PROBE_WRITE)
+    for name, bit in zip(("ton3", "ton2", "ton1", "ton0", "zcd3", "zcd2", "zcd1", "zcd0"),
+                         (0, 1, 1, 0, 1, 0, 0, 0)):
+        columns[name] = VDD * np.where(written, bit, np.where(probed, 1 - bit, bit))
+    return columns
+
+
+def test_bench_figures_from_a_made_up_run():
+    columns = made_up_run()
     figures = top_level_bench.figures(columns, VDD)
     assert figures["packets"] == 5
     assert figures["count_error"] == 0
     assert figures["control_error"] == 0
     assert figures["packets_before_enable"] == 0
-    columns["zcd3"] = np.zeros_like(time)
+    columns["zcd3"] = np.zeros_like(columns["time"])
+    assert top_level_bench.figures(columns, VDD)["control_error"] == 1
+
+
+def test_a_trim_bit_stuck_at_its_reset_level_fails():
+    columns = made_up_run()
+    columns["ton0"] = np.zeros_like(columns["time"])
     assert top_level_bench.figures(columns, VDD)["control_error"] == 1

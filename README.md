@@ -164,7 +164,7 @@ were timed with `signoff run`. The make targets outside CI take about 91 CPU min
 | reset | RST_N in energize and the restart, at each corner | 236 |
 | idle | whole converter with vIN held below target, and the logic's cells, at each corner | 231 |
 | hysteretic_mismatch | comparator trip points, 20 mismatch samples at each corner | 195 |
-| top_level | the top level through its pins at tt: serial writes, 86 us of harvest, the count read back | 128 |
+| top_level | the top level through its pins at tt: serial writes, 86 us of harvest, the count read back | 128 (95 alone with the write of inverted codes added after the CI run) |
 | hysteretic | one packet's vIN waveform through the cell at each corner (slow_cold alone in CI) | 35 |
 | handover | power stage and driver through one packet at a 0.05 ns step, at each corner | 17 |
 | gate | both gate chains through one packet, at each corner | 8 |
