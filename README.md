@@ -136,11 +136,12 @@ the likeliest cause found (doc/design_failures.rst, Benches).
 
 ## CPU time
 
-The whole of CI (`.ci/run` on a clean clone of a077c98, with an empty HOME) took 134.7 CPU
-minutes (7905 s user, 177 s system) and 22 min 42 s on 8 cores, so 2 cores need at least 68
+The whole of CI (`.ci/run` on a clean clone of a7a627a, with an empty HOME) took 131.0 CPU
+minutes (7681 s user, 176 s system) and 22 min 14 s on 8 cores, so 2 cores need at least 66
 minutes. It ended SIGNOFF PASS for harvester (46 of 46 spec items, faults 3 of 3), power_stage
-and zcd, and every figure that it shares with the bench runs below is the same to the last
-digit. The plots come from that run (`make plots`).
+and zcd. The run before it, on a077c98 (the same design before the top-level bench's first
+write of inverted codes), took 134.7 CPU minutes, and every figure that it shares with the
+bench runs below is the same to the last digit. The plots come from that run (`make plots`).
 
 Each bench's CPU time was measured with /usr/bin/time around `signoff sim` of that bench at the
 three corners, with the samples that its rows ask for, or at one corner for the benches without
@@ -164,7 +165,7 @@ were timed with `signoff run`. The make targets outside CI take about 91 CPU min
 | reset | RST_N in energize and the restart, at each corner | 236 |
 | idle | whole converter with vIN held below target, and the logic's cells, at each corner | 231 |
 | hysteretic_mismatch | comparator trip points, 20 mismatch samples at each corner | 195 |
-| top_level | the top level through its pins at tt: serial writes, 86 us of harvest, the count read back | 128 (95 alone with the write of inverted codes added after the CI run) |
+| top_level | the top level through its pins at tt: serial writes, 86 us of harvest, the count read back | 128 (95 alone with the write of inverted codes added later) |
 | hysteretic | one packet's vIN waveform through the cell at each corner (slow_cold alone in CI) | 35 |
 | handover | power stage and driver through one packet at a 0.05 ns step, at each corner | 17 |
 | gate | both gate chains through one packet, at each corner | 8 |
