@@ -332,7 +332,8 @@ comes from the bench runs of 2026-12-23 (make bench_times) on the present design
      - 74.3 ns
      - 75.8 ns
      - reset, E
-   * - Time MN spends above 1.95 V and VBAT + 0.1 V at the handovers of one packet
+   * - Time MN spends above 1.95 V and VBAT + 0.1 V at the handovers of one packet, with MP
+       opened after the current reverses
      -
      - 0.86 ns
      - 0.75 ns
@@ -607,5 +608,6 @@ Known limitations
   estimated.
 * Through the drain phase at a 1.95 V battery LX, and with it MN's drain, holds VBAT plus at
   most 27 mV, 1.4% above the 0 to 1.95 V range in which the kit's 1.8 V device models are
-  stated valid.
+  stated valid. When MP opens with current left, MP's body diode holds LX near VBAT plus a
+  diode drop until the inductor empties.
 * The packet count wraps after 65536 packets.

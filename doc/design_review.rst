@@ -7,8 +7,8 @@ came from that review, findings 7 to 10 from a second reading of the plan, findi
 first simulation of the whole converter, and findings 12 and 13 from the logic's first pass
 through the flow. The plan carries every fix, and no requirement was eased.
 
-Severity is high where the converter stops working or a locked row fails at typical, and medium
-where a row fails at a corner or for a share of parts.
+Severity is high where the converter stops working or a locked row fails at typical, medium
+where a row fails at a corner or for a share of parts, and low where only a document misleads.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +361,9 @@ the present design unless another run is named.
      - medium
      - EN stays the host's until the battery monitor brings a power-on reset.
      - Not built: pending item battery_monitor.
+   * - 3.16
+     - The handover row counts MP opened after the current reverses. In the converter MP opens
+       with current left, and its body diode holds MN's drain high longer.
+     - low
+     - Both stated in the datasheet.
+     - Documents only.

@@ -66,7 +66,7 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 | current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.09 to 0.32 mA | -0.11 to 0.18 mA | 0.07 to 0.55 mA | zcd | E |
 | the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.53 to 0.98 mA, missed | -0.75 to 0.52 mA, missed | -0.10 to 1.66 mA, missed | zcd | E |
 | decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.05 to 9.06 ns | 12.28 to 12.32 ns | 7.29 to 7.30 ns | zcd | E |
-| MN above 1.95 V and VBAT + 0.1 V at the handovers (P) | at most 2 ns | 0.75 ns | 0.86 ns | 0.99 ns | handover | E |
+| MN above 1.95 V and VBAT + 0.1 V at the handovers, MP opened after the current reverses (P) | at most 2 ns | 0.75 ns | 0.86 ns | 0.99 ns | handover | E |
 | idle VBAT current, logic leakage included | at most 1.0 uA | 0.63 uA | | | idle | E |
 | the same at fast_hot (P) | at most 1.0 uA | | | 0.88 uA | idle | E |
 | packets with vIN held below target (P) | 0 | 0 | 0 | 0 | idle | E |
