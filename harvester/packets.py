@@ -14,8 +14,8 @@ LOGIC_THRESHOLD = 0.8
 # halving 2 ns moved iL at mp turn-off by at most 0.05 mA (tt and fast_hot)
 STEP = 2e-9
 
-# The holdoff lasts up to three on-times, so EN must stay high until the second packet has
-# started even at slow_cold with on-time code 2 (tE near 0.75 us).
+# The holdoff lasts up to three on-times, so EN must stay high this long for each packet after
+# the first, even at slow_cold with on-time code 2 (tE near 0.75 us).
 PAIR_ENABLE = 4.0e-6
 SINGLE_ENABLE = 0.2e-6
 TAIL = 1.2e-6
@@ -65,14 +65,26 @@ def turn_off_counter(gate, packets, stop_delay=STOP_DELAY):
     return "\n".join(lines)
 
 
+def source_lines(vin, held):
+    """The bench cell at vin, or with held a stiff source at vin through 1 ohm, as in strong light."""
+    if held:
+        return [f"vheld cell 0 {vin}", "rcell cell vin 1"]
+    return [
+        f"iph 0 cell {photocurrent(vin):.6g}",
+        "dcell cell 0 pv_junction",
+        f".model pv_junction d(is={JUNCTION_IS} n={JUNCTION_N} xti=0 eg=0.6)",
+        "rcell cell vin 20",
+    ]
+
+
 def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step=STEP, probes=(),
-                stop_delay=STOP_DELAY):
+                stop_delay=STOP_DELAY, held=False):
     """A deck that fires one packet, or a packet and more after each holdoff, with fire held high.
 
     EN low lets the packet in flight finish. The run ends shortly after the last packet asked
     for, or at the full length if that packet never ends.
     """
-    enable_width = SINGLE_ENABLE if packets == 1 else PAIR_ENABLE
+    enable_width = SINGLE_ENABLE if packets == 1 else PAIR_ENABLE * (packets - 1)
     stop = ENABLE + enable_width + TAIL
     vectors = " ".join(["i(lcoil)", "v(xh.mn_on)", gate, *probes])
     return "\n".join([
@@ -82,10 +94,7 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, st
         spice.fixture("converter.sp"),
         f".param ton_code={ton_code} zcd_code={zcd_code} vref={vin - 0.05:.4f} en_start={ENABLE} "
         f"en_width={enable_width}",
-        f"iph 0 cell {photocurrent(vin):.6g}",
-        "dcell cell 0 pv_junction",
-        f".model pv_junction d(is={JUNCTION_IS} n={JUNCTION_N} xti=0 eg=0.6)",
-        "rcell cell vin 20",
+        *source_lines(vin, held),
         # RST_N starts high and falls at 10 ns, so the sequencer sees a reset edge inside the run
         f"vrst_source rst_ext 0 pwl(0 {{vdd}} 10n {{vdd}} 11n 0 {RELEASE} 0 {RELEASE + 1e-9} {{vdd}})",
         "rrst rst_ext rst_n 1k",
@@ -145,7 +154,7 @@ def packet_figures(columns, packets):
 
 
 def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, gate=GATE,
-                step=STEP, probes=(), columns=None, stop_delay=STOP_DELAY):
+                step=STEP, probes=(), columns=None, stop_delay=STOP_DELAY, held=False):
     """Run one deck and measure its first packets.
 
     probes are extra vectors to save, and columns, when given, is a dict that receives every
@@ -157,7 +166,8 @@ def run_packets(folder, name, header_text, vin, ton_code, zcd_code, packets=1, g
     for path in (output, kept):
         if os.path.exists(path):
             os.remove(path)
-    deck = packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step, probes, stop_delay)
+    deck = packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, step, probes, stop_delay,
+                       held)
     spice.run(deck, folder, name)
     vectors = ["i(lcoil)", "v(xh.mn_on)", gate, *probes]
     check_names(output, vectors)

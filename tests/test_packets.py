@@ -1,4 +1,5 @@
 import os
+import re
 
 import numpy as np
 import pytest
@@ -114,3 +115,21 @@ def test_recorded_packet_cut_before_turn_off_fails(tmp_path):
     cut.write_text("".join(line for line in lines if line.startswith(" time") or float(line.split()[0]) < 0.9e-6))
     with pytest.raises(MeasurementError):
         packet_figures(read_wrdata(cut, ["il", "mn_on", "gate"]), 1)
+
+
+def test_held_source_replaces_the_cell():
+    lines = packet_deck("* header", "cells.spice", 0.5, 12, 8, 3, "v(xh.gp)", held=True).splitlines()
+    assert "vheld cell 0 0.5" in lines
+    assert "rcell cell vin 1" in lines
+    assert not any(line.startswith(("iph", "dcell")) for line in lines)
+    cell = packet_deck("* header", "cells.spice", 0.5, 12, 8, 3, "v(xh.gp)").splitlines()
+    assert any(line.startswith("iph 0 cell") for line in cell)
+    assert "rcell cell vin 20" in cell
+
+
+def test_enable_lasts_for_every_later_packet():
+    def enable_width(count):
+        deck = packet_deck("* header", "cells.spice", 0.4, 6, 8, count, "v(xh.gp)")
+        return float(re.search(r"en_width=(\S+)", deck).group(1))
+    assert enable_width(3) == pytest.approx(2 * enable_width(2))
+    assert enable_width(1) < enable_width(2)
