@@ -22,15 +22,18 @@ xload_zcd ib_zcd ib_zcd vbat vbat sky130_fd_pr__pfet_01v8 w=1 l=2 m=5 mult=5 ad=
 
 * loop broken between the top of RT and the amplifier input
 * The inductor closes the loop for the operating point and opens it above 1 Hz.
-xsource vin sense force rampout vbat 0 ibias gate ontime_source
+xsource vin sense force rampout vbat 0 ibias gate state state ontime_source
 lbreak force sense 1e9
 cinject sense test 1
 vtest test 0 dc 0 ac 1
 
 * ramp branch state
-* 1 Tohm leaves the copy idle as with START low, 1 ohm holds it at mid-ramp
+* 1 Tohm leaves the copy idle as with START low, 1 ohm holds it at mid-ramp, with START and ON
+* at VSS and at VBAT
 rstate rampout ramp 1e12
 vramp ramp 0 0.3
+rstate_high state vbat 1e12
+rstate_low state 0 1
 
 .control
 set num_threads=1
@@ -52,6 +55,13 @@ end
 set margin = 1e9
 foreach state 1e12 1
   alter rstate $state
+  if $state lt 2
+    alter rstate_high 1
+    alter rstate_low 1e12
+  else
+    alter rstate_high 1e12
+    alter rstate_low 1
+  end
   ac dec 50 1 100meg
   let gain = -v(force)/v(sense)
   let gain_db = db(gain)

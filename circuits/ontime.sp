@@ -1,7 +1,7 @@
 * ramp current source
 * SENSE is the amplifier input and FORCE the top of RT. They are joined in ontime
 * and kept apart here so that the loop can be broken in its own testbench.
-.subckt ontime_source VIN SENSE FORCE RAMPOUT VBAT VSS BIAS OUT
+.subckt ontime_source VIN SENSE FORCE RAMPOUT VBAT VSS BIAS OUT START ON
 
 * bias diode
 * 5 units of 10 na, each 2/4 for matching. Every copy uses the same unit.
@@ -47,6 +47,20 @@ xmcopy cdrain OUT VBAT VBAT sky130_fd_pr__pfet_01v8 w=6 l=4 m=10 mult=10 ad=1.74
 xmcasf FORCE BIAS fdrain VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcasc RAMPOUT BIAS cdrain VBAT sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=10 mult=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* copy reset
+* Holds the copy's drain at VBAT while START is low, so that an energize that follows a holdoff
+* within a few ns starts from the same copy state as one from idle. Through the copy's channel
+* that node carries about 0.7 pf in triode, so the switch is 2 um wide (0.6 ns).
+xmrest cdrain START VBAT VBAT sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* charge return
+* When the ramp switch closes, the copy goes from triode at zero current to saturation and its
+* long channel gives up charge to OUT, which would raise the ramp current by a quarter. ON swings
+* this device's source and drain from VSS to VBAT, where its channel forms at the copy's own vsg,
+* so the charge it takes back follows the copy's over process, supply, temperature and vin.
+* 16.5/4 is 0.27 of the copy's area.
+xmreturn ON OUT ON VBAT sky130_fd_pr__pfet_01v8 w=16.5 l=4 ad=4.79 as=4.79 pd=33.58 ps=33.58
+
 * RT
 * 8 segments of 0.35 x 500 um, 3.99 mohm at tt
 xrt1 FORCE rt1 VSS sky130_fd_pr__res_high_po_0p35 l=500
@@ -62,7 +76,7 @@ xrt8 rt7 VSS VSS sky130_fd_pr__res_high_po_0p35 l=500
 .subckt ontime VIN VBAT VSS IBIAS START DONE TRIM3 TRIM2 TRIM1 TRIM0
 
 * ramp current
-xsource VIN vr vr rampout VBAT VSS IBIAS gate ontime_source
+xsource VIN vr vr rampout VBAT VSS IBIAS gate START on ontime_source
 
 * threshold
 * The bias current is ptat over its own res_high_po resistor, so its product with RV is ptat
@@ -94,16 +108,9 @@ xmstartbp startb START VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 
 xmstartdn startd startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmstartdp startd startb VBAT VBAT sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* copy charge return
-* When the ramp switch closes, the copy goes from triode at zero current to saturation, and its
-* long channel gives up about 40 fC to its gate at vin 0.4 v, partly in proportion to the ramp
-* current. Uncorrected, that raises the ramp current by a quarter for the whole on-time.
-* xcreturn returns the fixed part from the START swing and xcreturnv the part that follows vin,
-* from a swing of vin.
-xcreturn gate startd sky130_fd_pr__cap_mim_m3_1 w=2.92 l=2.92
-xcreturnv gate rvin sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
-xmrvinon rvin startd VIN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmrvinoff rvin startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* charge return drive
+xmonn on startb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmonp on startb VBAT VBAT sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * ramp switch and reset
 * The switch is a pfet because an nfet from VBAT at 1.6 v, slow and cold, runs out of gate drive

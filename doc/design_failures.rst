@@ -149,6 +149,29 @@ Force device and copy at 12/2
    Cause: the ramp ran five times slow in the block bench. The cause was not found.
    Fix: the 6/4 size was kept instead.
 
+Peak current 11% high after a holdoff
+   Cause: with vIN held above VREF, START rises for the next energize about 7 ns after the
+   holdoff's last one-shot cycle ends. The copy's drain had then reached only 1.74 V of 1.95 V,
+   so the copy entered saturation from a part-saturated state. The two return capacitors also
+   gave a fixed charge that matched the copy's only at tt, and OUT stepped at START's rise by
+   -3.0 mV at fast_hot and +2.3 mV at slow_cold. The amplifier is too slow to correct such a step
+   within one on-time, but over back-to-back cycles it integrates it away, so a packet that
+   follows a holdoff runs at another ramp current than one from idle. The packets after a
+   holdoff peaked at 5.44, 5.11 and 5.84 mA against 5.12, 5.01 and 5.27 mA for the first packet
+   (back_to_back with the power stage and detector front end extracted, codes 6, 2 and 12 at
+   tt, slow_cold and fast_hot).
+   First attempt: a 0.42 um switch pulled RAMPOUT to VBAT while START was low, with the
+   capacitors kept. The packets after a holdoff peaked 1% high at tt, 3% low at slow_cold and
+   5% high at fast_hot (back_to_back deck at codes 6, 2 and 12). The copy's drain still lagged by
+   20 mV, because through the copy's channel it carries about 0.7 pF in triode, and the step on
+   OUT was unchanged.
+   Fix: a 2 um switch holds the copy's drain at VBAT while START is low, and a 16.5/4 PMOS whose
+   source and drain swing from VSS to VBAT returns the charge, because its channel forms at the
+   copy's own source-gate voltage. The packets after a holdoff now peak at 5.07, 5.28 and
+   5.17 mA against 5.07, 5.29 and 5.14 mA for the first packet (back_to_back, codes 6, 3 and 11).
+   The nominal trim codes moved from 2 and 12 to 3 and 11 at slow_cold and fast_hot, so the
+   harvest run was lengthened from 390 to 420 us to keep 23 rising edges of fire at slow_cold.
+
 Zero-current detector and power stage
 -------------------------------------
 

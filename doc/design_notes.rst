@@ -93,7 +93,7 @@ Trims
 The on-time has a 4-bit capacitor trim built, like the fixed part of CT, from one 72 fF unit
 cell, so a step is 7.1% of CT at code 6 at every process. The trim is needed because res_high_po
 and the MIM capacitor move by up to +31% and -21% together across the process corners, and at
-27 C and 1.80 V it gives codes 6, 2 and 12 for the tt, ss and ff processes (on-time matching,
+27 C and 1.80 V it gives codes 6, 3 and 11 for the tt, ss and ff processes (on-time matching,
 below). The zero-current detector has a 4-bit offset trim with code 8 at mid-scale, because
 1 mV of offset is 0.27 mA of inductor current at MP's lowest resistance. Its nominal trim lands
 on codes 8, 7 and 10 for the tt, ss and ff processes (zcd, no mismatch).
@@ -112,7 +112,7 @@ The whole-converter run cannot afford the step that the packet benches use, so t
 is split. In the packet benches halving the step must move iL at MP turn-off (and the peak
 current) by at most 0.05 mA, and the decision delay by at most 0.3 ns. The ontime bench caps the
 step at 2 ns. The zcd bench caps it at 1 ns, and its runs without mismatch, the only ones that
-print the decision delay, at 0.5 ns. The harvest bench caps the step at 5 ns and runs 390 us,
+print the decision delay, at 0.5 ns. The harvest bench caps the step at 5 ns and runs 420 us,
 and its window runs from the third to the twenty-third rising edge of fire (20 packets).
 Halving its cap must move the efficiency by at most 0.2 points and leave the packets per event
 unchanged. ``make step_check`` runs each command bench at its step and at half of it, with
@@ -421,19 +421,27 @@ On-time matching
 The peak current's mismatch came mostly from the force device against its tenfold copy
 (1.5/1, 61 to 69% of a 9.4 to 10.6% sigma), so the trim range ran out for a third of the ff
 parts. The force device and copy are now 6/4, the amplifier pair 36/0.15 and its mirror 1.26/6,
-and the bias diode, tail and VTH copy are built from 2/4 units. The long copy pulls about 40 fC
-from OUT as it enters saturation, which dipped OUT by 15 mV and cut iPK by a quarter. Two small
-capacitors return that charge: 17 fF from the buffered START for the fixed part and 25 fF from a
-node that swings from 0 V to vIN while START is high for the part that follows the ramp
-current. The ramp switch is a PMOS, because the NMOS switch lost its drive near VTH at 1.6 V and
-0 C. The loop keeps 74.6 to 76.2 deg of phase margin (ontime_loop).
+and the bias diode, tail and VTH copy are built from 2/4 units. The long copy gives up part of
+its channel charge to OUT as it enters saturation when the ramp switch closes, which would dip
+OUT by about 11 mV and cut iPK by a quarter. A 16.5/4 PMOS with its gate on OUT returns that
+charge. Its source and drain swing from VSS to VBAT with START, so its channel forms at the
+copy's own source-gate voltage and the charge it takes follows the copy's over process, supply,
+temperature and vIN. The amplifier, with its unity gain near 60 kHz, cannot correct a step on
+OUT within one on-time, but it integrates the step away over back-to-back cycles. Any step left
+at START's rise would therefore make a packet that follows a holdoff at once differ from one
+from idle. For the same reason a 2 um switch holds the copy's drain at VBAT while START is low,
+so that the copy is back in its idle state within a few ns of the end of each cycle. With vIN
+held at 0.50 V the packets after a holdoff peak within 0.6% of the first packet (back_to_back
+bench). The ramp switch is a PMOS, because the NMOS switch lost its drive near VTH at 1.6 V and
+0 C. The loop keeps 75.8 to 77.6 deg of phase margin (ontime_loop).
 
 With the larger devices the peak current at code 6 spreads with a sigma of 3.5% at tt and 3.3%
-at slow_cold (production trials, 30 parts). The trim unit is 72 fF, 7.1% of CT at code 6, with
-8 fixed units, so codes 0 and 15 give 0.57 and 1.64 times CT at code 6 and nominal parts trim
-to codes 2, 6 and 12 at the ss, tt and ff processes. Half a step is 5% at slow_cold, above the
-2.5% budget line. The window has room for it, since trimmed parts stay within -6.4 and +4.9% of
-5 mA over vIN (ontime bench) against the 15% window.
+at slow_cold (production trials, 30 parts, run before the charge return and the copy reset of
+the previous paragraph). The trim unit is 72 fF, 7.1% of CT at code 6, with 8 fixed units, so
+codes 0 and 15 give 0.57 and 1.64 times CT at code 6 and nominal parts trim to codes 3, 6 and 11
+at the ss, tt and ff processes. Half a step is 5% at slow_cold, above the 2.5% budget line. The
+window has room for it, since trimmed parts stay within -3.2 and +5.4% of 5 mA over vIN
+(ontime bench) against the 15% window.
 
 Energize has a limit of its own. A 10 nA bias unit switched by START charges 23 fF, and two
 inverters then pull the comparator's output low, which raises DONE. It draws nothing between

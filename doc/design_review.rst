@@ -367,3 +367,9 @@ the present design unless another run is named.
      - low
      - Both stated in the datasheet.
      - Documents only.
+   * - 3.17
+     - In strong light a packet follows the holdoff within 7 ns, before the one-shot's copy
+       recovers: 5.84 mA at fast_hot.
+     - medium
+     - The copy's drain reset while START is low, and a MOS charge return that tracks the copy.
+     - Row peak_current_back_to_back.

@@ -6,10 +6,10 @@ from harvester import harvest, ontime_bench, packets, spice, zcd_bench
 # halving a 10 ns cap moved efficiency by 0.22 points at fast_hot, and a 5 ns cap is within
 # 0.07 points of a 2 ns cap at tt and fast_hot
 STEP_NS = 5.0
-# 23 rising edges of fire at every corner, the slowest (slow_cold) 16.6 us apart
-STOP = 390e-6
+# 23 rising edges of fire at every corner, the slowest (slow_cold) 17.3 us apart from 26 us on
+STOP = 420e-6
 # a code one step high gives larger, rarer packets, so its run is longer
-LONGER_STOP = 440e-6
+LONGER_STOP = 470e-6
 
 
 def step_ns():

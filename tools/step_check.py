@@ -13,10 +13,11 @@ RULES = {
     "harvest": [("efficiency_pct", 0.2), ("packets_per_fire_edge_min", 0), ("packets_per_fire_edge_max", 0)],
     "zcd": [("ioff_ma", 0.05), ("ioff_untrimmed_ma", 0.05), ("decision_delay_ns", 0.3)],
     "ontime": [("ipk_ma", 0.05)],
+    "back_to_back": [("ipk_ma", 0.05)],
     "model": [("efficiency_error_pts", 0.3), ("transistor_efficiency_pct", 0.2), ("model_efficiency_pct", 0.3)],
 }
 REPORTED = {"harvest": ["ton_code", "zcd_code", "step_ns", "pout_uw", "il_at_mp_off_ma", "holdoff_margin_ratio_min"],
-            "zcd": ["zcd_code"], "ontime": ["ton_code"],
+            "zcd": ["zcd_code"], "ontime": ["ton_code"], "back_to_back": ["ton_code", "ipk_first_ma"],
             "model": ["ton_code", "zcd_code", "loss_ohmic_pj", "loss_gate_pj", "loss_controller_pj",
                       "loss_quiescent_pj", "efficiency_5uw_pct"]}
 
