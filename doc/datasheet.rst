@@ -54,14 +54,14 @@ holdoff, and a packet clears it, so one comparator event gives one packet. The c
 falls about 1 to 1.4 us after a packet starts, later than the packet ends, so nearly every
 packet is followed by a short holdoff. If the comparator stays high through three on-times
 (a weak packet, or more light than the design point), the holdoff ends there and the next
-packet follows at once.
+packet follows at once, with the peak current of a packet from idle.
 The comparator's tail and sinks are raised while a packet or a holdoff runs, so that its output
 falls soon after the packet, and drop back to about a third between packets.
 Both switches open and the damping switch closes while RST_N is low, and the inductor then
 empties through MP's body diode into the battery. EN low lets the packet in flight finish.
 
 The packet counter counts finished packets, at the end of each drain. The harvested energy is the
-count times the energy of one packet, 0.79 nJ drawn from the cell at vIN 0.40 V (model, tt),
+count times the energy of one packet, 0.77 nJ drawn from the cell at vIN 0.40 V (model, tt),
 of which the efficiency below reaches the battery.
 
 Operating conditions
@@ -148,13 +148,13 @@ windows at slow_cold and fast_hot.
      - tt
      - fast_hot
    * - Peak inductor current
-     - 6.64 mA
-     - 5.02 mA
-     - 3.63 mA
+     - 6.42 mA
+     - 4.96 mA
+     - 3.72 mA
    * - Inductor current at MP turn-off
      - -0.16 mA
-     - 0.21 mA
-     - 0.86 mA
+     - 0.23 mA
+     - 0.84 mA
 
 EN stays low after reset, so the part harvests only once a host has written it. Harvesting with
 no host needs a power-on reset of the IP's own, which is not part of this release.
@@ -210,10 +210,11 @@ Characteristics
 
 VBAT 1.80 V at tt, 1.60 V at slow_cold and 1.95 V at fast_hot, source at 50 uW and vIN 0.40 V.
 Each corner's codes are those that the trim procedure finds at 27 C and 1.80 V for its
-process: on-time codes 6, 2 and 12 and detector codes 8, 7 and 10 at tt, slow_cold and
+process: on-time codes 6, 3 and 11 and detector codes 8, 7 and 10 at tt, slow_cold and
 fast_hot. The tt column is the typical value, and the slow_cold and fast_hot columns are the two
 extremes simulated, which between them hold each figure's minimum and maximum. Every figure
-comes from the bench runs of 2026-12-23 (make bench_times) on the present design.
+comes from the bench runs of 2026-12-23 (make bench_times) on the present design, with the
+harvest bench at tt and slow_cold run again alone after it reached its time-out in that load.
 
 .. list-table::
    :header-rows: 1
@@ -226,45 +227,45 @@ comes from the bench runs of 2026-12-23 (make bench_times) on the present design
      - Bench, source
    * - Net power into the battery
      - at least 30 uW
-     - 44.2 uW
+     - 44.0 uW
      - 43.1 uW
      - 41.2 uW
      - harvest, E
    * - Efficiency, battery power over cell power
      - at least 65%
-     - 88.0%
-     - 86.3%
-     - 82.9%
+     - 87.9%
+     - 86.2%
+     - 82.8%
      - harvest, E
    * - Efficiency from the loss model
      - within 3 points of the transistors
      - 88.6%
      - 87.1%
-     - 84.2%
+     - 84.1%
      - model, M
    * - Efficiency at 5 uW (stretch: at least 50%)
      -
-     - 73.7%
+     - 73.8%
      - 66.8%
-     - 53.4%
+     - 53.2%
      - model, M
    * - Cell power over whole packets
      - 47.5 to 52.5 uW
-     - 50.2 uW
+     - 50.1 uW
      - 50.0 uW
      - 49.7 uW
      - harvest, E
    * - Mean VIN
      - 0.385 to 0.415 V
-     - 0.4013 V
-     - 0.4000 V
-     - 0.3986 V
+     - 0.4003 V
+     - 0.4001 V
+     - 0.3990 V
      - harvest, E
    * - VIN ripple, peak to peak
      - at most 40 mV
-     - 18.4 mV
-     - 19.0 mV
-     - 19.8 mV
+     - 20.7 mV
+     - 18.6 mV
+     - 18.9 mV
      - harvest, E
    * - Packets per comparator event (20 events)
      - exactly 1
@@ -274,27 +275,33 @@ comes from the bench runs of 2026-12-23 (make bench_times) on the present design
      - harvest, E
    * - Peak inductor current, VIN 0.3 to 0.5 V
      - 4.25 to 5.75 mA
-     - 4.71 to 4.99 mA
-     - 4.91 to 5.10 mA
-     - 5.08 to 5.24 mA
+     - 4.96 to 5.27 mA
+     - 4.84 to 5.05 mA
+     - 4.92 to 5.12 mA
      - ontime, E
+   * - Peak inductor current of packets that follow a holdoff at once, VIN held at 0.50 V
+     - 4.25 to 5.75 mA
+     - 5.27 to 5.28 mA
+     - 5.07 mA
+     - 5.17 mA
+     - back_to_back, E
    * - Inductor current at MP turn-off, trimmed at 27 C and 1.80 V, 30 mismatch samples
      - -0.4 to +0.8 mA
-     - -0.11 to 0.18 mA
-     - 0.09 to 0.32 mA
-     - 0.07 to 0.55 mA
+     - -0.10 to 0.19 mA
+     - 0.10 to 0.33 mA
+     - 0.12 to 0.57 mA
      - zcd, E
    * - The same at mid-scale code 8, untrimmed
      -
-     - -0.75 to 0.52 mA
-     - -0.53 to 0.98 mA
-     - -0.10 to 1.66 mA
+     - -0.75 to 0.51 mA
+     - -0.53 to 0.99 mA
+     - -0.10 to 1.64 mA
      - zcd, E
    * - Detector decision delay, first-stage trip to MP's gate
      -
-     - 12.28 to 12.32 ns
-     - 9.05 to 9.06 ns
-     - 7.29 to 7.30 ns
+     - 12.26 to 12.30 ns
+     - 9.06 to 9.10 ns
+     - 7.30 ns
      - zcd, E
    * - Idle VBAT current, no packets, logic leakage included
      - at most 1.0 uA
@@ -310,15 +317,15 @@ comes from the bench runs of 2026-12-23 (make bench_times) on the present design
      - model, E
    * - Phase margin of the on-time amplifier
      - at least 45 deg
-     - 74.6 deg
-     - 75.2 deg
-     - 76.2 deg
+     - 75.8 deg
+     - 76.5 deg
+     - 77.6 deg
      - ontime_loop, S
    * - Longest energize with the cell collapsed (on-time limit)
      -
-     - 2715 ns
-     - 2087 ns
-     - 1469 ns
+     - 2717 ns
+     - 2056 ns
+     - 1491 ns
      - ontime_limit, S
    * - Bias start-up after a 10 us VBAT ramp, within 5%
      - at most 100 us
@@ -366,43 +373,43 @@ codes.
      - tt
      - fast_hot
    * - Energy drawn from the cell
-     - 767 pJ
-     - 790 pJ
-     - 826 pJ
+     - 856 pJ
+     - 771 pJ
+     - 783 pJ
    * - Ohmic
-     - 47.8 pJ
-     - 47.2 pJ
-     - 50.3 pJ
+     - 56.2 pJ
+     - 45.6 pJ
+     - 46.4 pJ
    * - Gate drive
      - 8.3 pJ
-     - 11.1 pJ
-     - 14.7 pJ
+     - 11.0 pJ
+     - 14.4 pJ
    * - Controller
      - 19.3 pJ
-     - 25.5 pJ
-     - 37.1 pJ
+     - 25.6 pJ
+     - 36.8 pJ
    * - Quiescent
-     - 12.5 pJ
-     - 17.8 pJ
-     - 28.5 pJ
+     - 14.0 pJ
+     - 17.4 pJ
+     - 27.0 pJ
    * - Model efficiency
      - 88.6%
      - 87.1%
-     - 84.2%
+     - 84.1%
    * - Transistors (whole converter)
-     - 88.0%
-     - 86.3%
-     - 82.9%
+     - 87.9%
+     - 86.2%
+     - 82.8%
    * - Difference
-     - 0.58 points
-     - 0.85 points
-     - 1.29 points
+     - 0.69 points
+     - 0.88 points
+     - 1.33 points
    * - Model at 5 uW
-     - 73.7%
+     - 73.8%
      - 66.8%
-     - 53.4%
+     - 53.2%
 
-The model reads 0.6 to 1.3 points above the transistors at 50 uW. It leaves out the body diodes'
+The model reads 0.7 to 1.3 points above the transistors at 50 uW. It leaves out the body diodes'
 conduction through the dead times, the energy that the LX capacitance loses to the damping
 switch after each drain, and the logic's own switching charge. The transistor points at 20 and
 100 uW are run at tt alone, to keep CI within its budget.
@@ -435,8 +442,7 @@ A tester sees neither current, so the production procedure reads both from LX an
 Two to five packets set each code. ``make production_trim`` applies the procedure to 30 mismatch
 samples at each process corner in simulation, with the power stage and the detector front end
 extracted, then runs each part with its codes at 0 C and 1.60 V and at 70 C and 1.95 V. It ran on
-2026-12-23 on the one-shot as committed, before the comparator's switched tail, the logic's
-delay table and ZERO's path into MP's driver were merged, and took 91 CPU minutes.
+2026-12-23 on the present design and took 122 CPU minutes on a loaded machine.
 
 .. list-table:: Parts trimmed by the production procedure, 30 mismatch samples a process (production bench, E)
    :header-rows: 1
@@ -446,38 +452,39 @@ delay table and ZERO's path into MP's driver were merged, and took 91 CPU minute
      - tt process
      - ff process
    * - Peak current at 0 C and 1.60 V
-     - 4.74 to 5.13 mA
-     - 4.83 to 5.10 mA
-     - 4.80 to 5.02 mA
+     - 4.86 to 5.28 mA
+     - 4.87 to 5.19 mA
+     - 4.91 to 5.16 mA
    * - Peak current at 70 C and 1.95 V
-     - 4.80 to 5.21 mA
-     - 4.97 to 5.24 mA
-     - 4.97 to 5.21 mA
+     - 4.76 to 5.21 mA
+     - 4.82 to 5.16 mA
+     - 4.88 to 5.15 mA
    * - Current at MP turn-off at 0 C and 1.60 V
-     - -0.09 to 0.08 mA
-     - -0.06 to 0.13 mA
-     - -0.09 to 0.12 mA
+     - -0.06 to 0.14 mA
+     - -0.09 to 0.13 mA
+     - -0.06 to 0.17 mA
    * - Current at MP turn-off at 70 C and 1.95 V
-     - 0.27 to 0.65 mA
-     - 0.26 to 0.60 mA
-     - 0.20 to 0.54 mA
+     - 0.31 to 0.60 mA
+     - 0.20 to 0.57 mA
+     - 0.21 to 0.54 mA
    * - Parts inside both windows at both ends
      - 30 of 30
      - 30 of 30
      - 30 of 30
    * - On-time codes
-     - 1 to 3
+     - 2 to 3
      - 5 to 7
-     - 10 to 13
+     - 10 to 12
    * - Detector codes
-     - 1 to 10
-     - 3 to 11
-     - 5 to 13
+     - 1 to 11
+     - 3 to 13
+     - 5 to 14
 
-No part needs on-time code 0 or 15, so one code at least is spare at each end of the on-time
-range. The detector range has one code spare at its low end (an ss part at code 1) and two at
-its high end. Over every trial of that run the estimates lie within 0.011 mA of the simulated
-peak current (292 trials) and 0.004 mA of the simulated current at MP turn-off (249 trials).
+No part needs an on-time code below 2 or above 12, so two codes at least are spare at each end
+of the on-time range. The detector range has one code spare at each end (an ss part at code 1
+and an ff part at code 14). Over every trial of that run the estimates lie within 0.008 mA of
+the simulated peak current (265 trials) and 0.003 mA of the simulated current at MP turn-off
+(252 trials).
 
 Noise
 -----
@@ -600,7 +607,7 @@ Known limitations
   input regulation budget), and the specification allows 15 mV.
 * EN stays low after reset, and the IP has no power-on reset of its own, so it harvests only
   once a host has written CONTROL.
-* The untrimmed offset of the zero-current detector spreads by 0.41 mA sigma at fast_hot
+* The untrimmed offset of the zero-current detector spreads by 0.44 mA sigma at fast_hot
   (zcd bench, 30 samples), above the 0.35 mA planned. Over 200 fast_hot samples every part
   trimmed into the window with detector codes 5 to 14 (make zcd_yield, sigma 0.37 mA, on the
   detector as it stood before the logic's delay and ZERO's path into the driver changed).

@@ -307,7 +307,7 @@ compares the model with the whole converter at 50 uW with the same codes. The fi
 keeps the first three parts the same at every cell power, so only the quiescent part, the idle
 current over the packet period, moves the efficiency with the light.
 
-The model reads 0.9 to 2.3 points above the transistors (model bench, tt, slow_cold and
+The model reads 0.7 to 1.3 points above the transistors (model bench, tt, slow_cold and
 fast_hot). The parts it leaves out are the body diodes' conduction through the dead times, the
 LX capacitance's energy lost to the damping switch after each drain, and the logic's own charge.
 Run at half of every step (SPICE_STEP_SCALE=0.5, signoff sim of the model bench at each
@@ -327,12 +327,11 @@ whichever path then carries it. Each search starts at the mid-scale code, steps 
 predicted number of codes, then walks one code at a time until the target is passed.
 
 ``make production_trim`` ran on 2026-12-23 (30 mismatch samples at each process corner,
-extracted power stage and detector front end, PRODUCTION_JOBS=2, 91 CPU minutes) on the
-one-shot as committed, before the comparator's switched tail, the logic's delay table and
-ZERO's path into MP's driver were merged. All 90 parts stayed inside both windows at 0 C and
-1.60 V and at 70 C and 1.95 V, with on-time codes 1 to 13 and detector codes 1 to 13. The
-procedure's estimates lay within 0.011 mA of the simulated peak current and 0.004 mA of the
-simulated current at MP turn-off. The run before the ramp switch became a PMOS had one miss,
+extracted power stage and detector front end, PRODUCTION_JOBS=8, 122 CPU minutes on a loaded
+machine) on the present design. All 90 parts stayed inside both windows at 0 C and 1.60 V and at
+70 C and 1.95 V, with on-time codes 2 to 12 and detector codes 1 to 14. The procedure's
+estimates lay within 0.008 mA of the simulated peak current and 0.003 mA of the simulated
+current at MP turn-off. The run before the ramp switch became a PMOS had one miss,
 an ss part at 6.13 mA at 0 C and 1.60 V (Design failures, one production part at 6.13 mA).
 
 Logic
@@ -437,7 +436,7 @@ bench). The ramp switch is a PMOS, because the NMOS switch lost its drive near V
 
 With the larger devices the peak current at code 6 spreads with a sigma of 3.5% at tt and 3.3%
 at slow_cold (production trials, 30 parts, run before the charge return and the copy reset of
-the previous paragraph). The trim unit is 72 fF, 7.1% of CT at code 6, with 8 fixed units, so
+the previous paragraph), and the present production trim uses on-time codes 2 to 12. The trim unit is 72 fF, 7.1% of CT at code 6, with 8 fixed units, so
 codes 0 and 15 give 0.57 and 1.64 times CT at code 6 and nominal parts trim to codes 3, 6 and 11
 at the ss, tt and ff processes. Half a step is 5% at slow_cold, above the 2.5% budget line. The
 window has room for it, since trimmed parts stay within -3.2 and +5.4% of 5 mA over vIN

@@ -286,7 +286,7 @@ the present design unless another run is named.
      - medium
      - Force device and copy at 6/4 with their switching charge returned, the amplifier pair
        and mirror enlarged, and the 4-bit range recentred with a 7.1% step.
-     - make production_trim: 90 of 90 parts inside both windows, codes 1 to 13. The
+     - make production_trim: 90 of 90 parts inside both windows, codes 2 to 12. The
        ontime_mismatch_range item left the pending list.
    * - 3.5
      - With no packets the converter drew 827 nA at tt and 1229 nA at fast_hot, 114 nA of it

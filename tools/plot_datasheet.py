@@ -73,7 +73,8 @@ def efficiency(spec, output):
 
 
 def peak_current(spec, output):
-    rows = values(spec)["peak_current"]
+    found = values(spec)
+    rows = found["peak_current"]
     plt.figure(figsize=SIZE, dpi=100)
     for corner in CORNERS:
         points = sorted((float(re.search(r"vin=([0-9.]+)", where)[1]), value)
@@ -81,6 +82,10 @@ def peak_current(spec, output):
         if len(points) != 3:
             raise MeasurementError(f"{len(points)} peak currents at {corner}")
         plt.plot(*zip(*points), "o-", color=COLOURS[corner], label=corner)
+        after = [value for where, value in found["peak_current_back_to_back"] if where.split()[0] == corner]
+        if not after:
+            raise MeasurementError(f"no back-to-back peak current at {corner}")
+        plt.plot([0.5] * len(after), after, "x", color=COLOURS[corner], label=f"{corner}, after a holdoff")
     for limit in (4.25, 5.75):
         plt.axhline(limit, color="grey", linewidth=0.8, linestyle="--")
     plt.xlabel("vIN (V)")

@@ -39,9 +39,9 @@ packet counter.
 Every figure below comes from `signoff sim` of each bench of signoff/harvester.toml at the three
 corners, with the samples that its rows ask for (`make bench_times`, 2026-12-23), and from
 `signoff run` of the power stage and detector configurations, on the design as committed here.
-The whole `signoff run` of every configuration then ran in CI and gave the same figures (see CPU
-time). The sequencer and
-the packet counter are co-simulated through Verilator with the routed logic's delay at each
+The harvest bench reached its time-out at tt and slow_cold under that run's load and was run
+again alone. The whole `signoff run` of every configuration then ran in CI and gave the same
+figures (see CPU time). The sequencer and the packet counter are co-simulated through Verilator with the routed logic's delay at each
 corner. The netlist column tells what was simulated: E means that the drawn blocks in the bench
 (the power stage and the detector front end) come from their extracted layout, capacitance
 only, and every other block from its schematic, S means schematic alone, M the loss model with
@@ -55,32 +55,33 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 
 | figure | limit | tt | slow_cold | fast_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| net power into the battery at 50 uW | at least 30 uW | 43.1 uW | 44.2 uW | 41.2 uW | harvest | E |
-| efficiency | at least 65% | 86.3% | 88.0% | 82.9% | harvest | E |
-| cell power | 47.5 to 52.5 uW | 50.0 uW | 50.2 uW | 49.7 uW | harvest | E |
-| mean vIN | 0.385 to 0.415 V | 0.4000 V | 0.4013 V | 0.3986 V | harvest | E |
-| vIN ripple | at most 40 mV | 19.0 mV | 18.4 mV | 19.8 mV | harvest | E |
+| net power into the battery at 50 uW | at least 30 uW | 43.1 uW | 44.0 uW | 41.2 uW | harvest | E |
+| efficiency | at least 65% | 86.2% | 87.9% | 82.8% | harvest | E |
+| cell power | 47.5 to 52.5 uW | 50.0 uW | 50.1 uW | 49.7 uW | harvest | E |
+| mean vIN | 0.385 to 0.415 V | 0.4001 V | 0.4003 V | 0.3990 V | harvest | E |
+| vIN ripple | at most 40 mV | 18.6 mV | 20.7 mV | 18.9 mV | harvest | E |
 | packets per comparator event (20 events) | exactly 1 | 1 | 1 | 1 | harvest | E |
-| holdoff margin over fire's falling delay (P) | at least 0.3 | 0.91 | 0.67 | 1.48 | harvest | E |
-| peak current, vIN 0.3 to 0.5 V, on-time trimmed at 27 C | 4.25 to 5.75 mA | 4.91 to 5.10 mA | 4.71 to 4.99 mA | 5.08 to 5.24 mA | ontime | E |
-| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.09 to 0.32 mA | -0.11 to 0.18 mA | 0.07 to 0.55 mA | zcd | E |
-| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.53 to 0.98 mA, missed | -0.75 to 0.52 mA, missed | -0.10 to 1.66 mA, missed | zcd | E |
-| decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.05 to 9.06 ns | 12.28 to 12.32 ns | 7.29 to 7.30 ns | zcd | E |
+| holdoff margin over fire's falling delay (P) | at least 0.3 | 0.88 | 0.75 | 1.38 | harvest | E |
+| peak current, vIN 0.3 to 0.5 V, on-time trimmed at 27 C | 4.25 to 5.75 mA | 4.84 to 5.05 mA | 4.96 to 5.27 mA | 4.92 to 5.12 mA | ontime | E |
+| the same for packets that follow a holdoff at once, vIN held at 0.50 V (P) | 4.25 to 5.75 mA | 5.07 mA | 5.27 to 5.28 mA | 5.17 mA | back_to_back | E |
+| current at MP turn-off, trimmed at 27 C and 1.80 V, 30 samples | -0.4 to +0.8 mA | 0.10 to 0.33 mA | -0.10 to 0.19 mA | 0.12 to 0.57 mA | zcd | E |
+| the same at mid-scale, untrimmed (stretch) | -0.4 to +0.8 mA | -0.53 to 0.99 mA, missed | -0.75 to 0.51 mA, missed | -0.10 to 1.64 mA, missed | zcd | E |
+| decision delay, trip to MP's gate (P) | 7 to 13 ns | 9.06 to 9.10 ns | 12.26 to 12.30 ns | 7.30 ns | zcd | E |
 | MN above 1.95 V and VBAT + 0.1 V at the handovers, MP opened after the current reverses (P) | at most 2 ns | 0.75 ns | 0.86 ns | 0.99 ns | handover | E |
 | idle VBAT current, logic leakage included | at most 1.0 uA | 0.63 uA | | | idle | E |
 | the same at fast_hot (P) | at most 1.0 uA | | | 0.88 uA | idle | E |
 | packets with vIN held below target (P) | 0 | 0 | 0 | 0 | idle | E |
-| phase margin of the on-time amplifier | at least 45 deg | 75.2 deg | 74.6 deg | 76.2 deg | ontime_loop | S |
-| on-time limit with the cell collapsed (P) | 1100 to 3000 ns | 2087 ns | 2715 ns | 1469 ns | ontime_limit | S |
+| phase margin of the on-time amplifier | at least 45 deg | 76.5 deg | 75.8 deg | 77.6 deg | ontime_loop | S |
+| on-time limit with the cell collapsed (P) | 1100 to 3000 ns | 2056 ns | 2717 ns | 1491 ns | ontime_limit | S |
 | bias settling after a 10 us VBAT ramp | at most 100 us | 18.9 us | 22.3 us | 16.3 us | startup | S |
 | settled bias current against its design value (P) | at most 20% | 0.8% | 11.4% | 16.8% | startup | S |
 | bias settling after the end of a 1 ms VBAT ramp (P) | at most 100 us | 0 us | 0 us | 0 us | startup_ramp | S |
 | upper trip mean and 3 sigma against VREF, 20 samples (P) | -4 to +17 mV | -0.3 to 11.2 mV | 0.2 to 12.0 mV | -0.6 to 10.7 mV | hysteretic_mismatch | S |
 | inductor emptied after RST_N in energize (P) | at most 150 ns | 74.3 ns | 78.8 ns | 75.8 ns | reset | E |
 | packets while RST_N is held in a power-up (P) | 0 | 0 | 0 | 0 | powerup | E |
-| longest MN conduction through power-up (P) | at most 1600 ns | 435 ns | 582 ns | 325 ns | powerup | E |
-| model efficiency against the transistors at 50 uW | at most 3 points | 0.85 | 0.58 | 1.29 | model | M |
-| model efficiency at 5 uW (stretch) | at least 50% | 66.8% | 73.7% | 53.4% | model | M |
+| longest MN conduction through power-up (P) | at most 1600 ns | 404 ns | 559 ns | 293 ns | powerup | E |
+| model efficiency against the transistors at 50 uW | at most 3 points | 0.88 | 0.69 | 1.33 | model | M |
+| model efficiency at 5 uW (stretch) | at least 50% | 66.8% | 73.8% | 53.2% | model | M |
 | gate chains' charge a packet over VBAT (P) | at most 4.0 pF | 3.42 pF | 3.22 pF | 3.75 pF | gate | E |
 | sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | sequencer | RTL |
 | top level: control read back wrong, packets before EN, count against waveform (P) | 0 | 0, 0, 0 | | | top_level | E |
@@ -94,7 +95,7 @@ The plot shows three packets of the harvest bench at tt from the run above (netl
 | static trip at code 8, detector alone (P) | 0.8 to 7.0 mV | 4.57 mV | 5.82 mV | 3.97 mV | front | E |
 
 The trim procedure of each run sets the on-time code at 27 C and 1.80 V for the corner's
-process (codes 6, 2 and 12 at tt, slow_cold and fast_hot) and the detector code the same way
+process (codes 6, 3 and 11 at tt, slow_cold and fast_hot) and the detector code the same way
 (8, 7 and 10 without mismatch). The logic's delay in the analog runs is 2.76, 6.27 and 1.69 ns
 at tt, slow_cold and fast_hot, the longest event-to-switch path of the routed netlist at the
 matching Liberty corner. The power stage and the detector front end pass DRC in KLayout and
@@ -111,10 +112,8 @@ the share of parts it brings inside both windows, the noise estimates, the logic
 what the IP does not do yet.
 
 `make production_trim` brought all 90 parts (30 mismatch samples at each process) inside both
-windows at 0 C and 1.60 V and at 70 C and 1.95 V, with on-time codes 1 to 13 and no part at code 0
-or 15. It ran on the one-shot as committed, before the comparator's switched tail, the logic's
-delay table and ZERO's path into MP's driver were merged. The last two move the current at MP
-turn-off, which the zcd bench above measures on the present design.
+windows at 0 C and 1.60 V and at 70 C and 1.95 V, with on-time codes 2 to 12 and detector codes
+1 to 14 (2026-12-23, on the present design).
 
 `signoff run --release` was not run on this design. A release is not cut while the project's
 own items stand in signoff/pending:
@@ -151,31 +150,32 @@ run: the ontime bench took 374 s there for its nine runs, and one of them (tt, v
 29 s alone. The model bench's typical run
 reached its 20-minute time-out in that load, after its 50 uW figures, so its time-out is now 40
 minutes and its typical run was timed again alone. The power stage and detector configurations
-were timed with `signoff run`. The make targets outside CI take about 91 CPU minutes
-(production_trim) and 13 CPU seconds (noise).
+were timed with `signoff run`. The make targets outside CI take about 122 CPU minutes
+(production_trim, on a loaded machine) and 13 CPU seconds (noise).
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
-| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 5847 |
-| model | trims, block runs and the whole converter at 50 uW at each corner, and at 20 and 100 uW at tt | 716 at tt alone; 1637 for slow_cold, fast_hot and the cut typical run |
-| harvest | whole converter, 390 us at each corner, with its own on-time and detector trims | 1228 |
-| ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 374 |
-| flow | the logic through the stock OpenROAD flow, timing at five Liberty corners, and the logic bench on the routed netlist at slow and fast | 328 |
-| powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 302 |
-| reset | RST_N in energize and the restart, at each corner | 236 |
-| idle | whole converter with vIN held below target, and the logic's cells, at each corner | 231 |
-| hysteretic_mismatch | comparator trip points, 20 mismatch samples at each corner | 195 |
-| top_level | the top level through its pins at tt: serial writes, 86 us of harvest, the count read back | 128 (95 alone with the write of inverted codes added later) |
-| hysteretic | one packet's vIN waveform through the cell at each corner (slow_cold alone in CI) | 35 |
+| zcd | detector trim and packets, 30 mismatch samples and one nominal run at each corner | 9246 |
+| model | trims, block runs and the whole converter at 50 uW at each corner, and at 20 and 100 uW at tt | 2988 |
+| harvest | whole converter, 420 us at each corner, with its own on-time and detector trims | 1396 (alone) |
+| flow | the logic through the stock OpenROAD flow, timing at five Liberty corners, and the logic bench on the routed netlist at slow and fast | 476 |
+| powerup | VBAT ramp with RST_N held 200 us, then the first packets, at each corner | 550 |
+| ontime | on-time trim and peak current at vIN 0.3, 0.4 and 0.5 V at each corner | 440 |
+| reset | RST_N in energize and the restart, at each corner | 360 |
+| hysteretic_mismatch | comparator trip points, 20 mismatch samples at each corner | 261 |
+| idle | whole converter with vIN held below target, and the logic's cells, at each corner | 246 |
+| back_to_back | on-time trim and three packets with vIN held at 0.50 V, at each corner | 227 |
+| top_level | the top level through its pins at tt: serial writes, 86 us of harvest, the count read back | 141 (alone) |
+| hysteretic | one packet's vIN waveform through the cell at each corner (slow_cold alone in CI) | 48 |
 | handover | power stage and driver through one packet at a 0.05 ns step, at each corner | 17 |
-| gate | both gate chains through one packet, at each corner | 8 |
-| sequencer | the logic's self-checking bench and reset test in Icarus | 8 |
+| sequencer | the logic's self-checking bench and reset test in Icarus | 15 |
+| gate | both gate chains through one packet, at each corner | 9 |
+| startup | bias after a 10 us VBAT ramp, at each corner | 7 |
 | ontime_limit | one-shot with the cell collapsed, at each corner | 6 |
-| startup | bias after a 10 us VBAT ramp, at each corner | 5 |
-| startup_ramp | bias after a 1 ms VBAT ramp, at each corner | 4 |
+| startup_ramp | bias after a 1 ms VBAT ramp, at each corner | 6 |
 | ontime_loop | loop gain of the on-time amplifier, at each corner | 2 |
-| signoff run of the power stage configuration | DRC, LVS, extraction, RMN at each corner, both planted faults | 18 |
-| signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 53 |
+| signoff run of the power stage configuration | DRC, LVS, extraction, RMN at each corner, both planted faults | 21 |
+| signoff run of the detector configuration | DRC, LVS, extraction, static trip at each corner | 71 |
 
 ## Blocks
 
