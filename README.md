@@ -135,23 +135,26 @@ the likeliest cause found (doc/design_failures.rst, Benches).
 
 ## CPU time
 
-The whole of CI (`.ci/run` on a clean clone of a7a627a, with an empty HOME) took 131.0 CPU
-minutes (7681 s user, 176 s system) and 22 min 14 s on 8 cores, so 2 cores need at least 66
-minutes. It ended SIGNOFF PASS for harvester (46 of 46 spec items, faults 3 of 3), power_stage
-and zcd. The run before it, on a077c98 (the same design before the top-level bench's first
-write of inverted codes), took 134.7 CPU minutes, and every figure that it shares with the
-bench runs below is the same to the last digit. The plots come from that run (`make plots`).
+The whole of CI (`.ci/run` on a clean clone of f923bd1, with an empty HOME) took 219.8 CPU
+minutes (13042 s user, 143 s system) and 36 min on 8 cores, against the project's budget of
+160 CPU minutes (signoff/pending, ci_cpu_budget). It ended SIGNOFF PASS for harvester (47 of 47
+spec items, faults 3 of 3), power_stage and zcd, and every figure that it shares with the bench
+runs below is the same to the last digit. The plots come from that run. The machine ran slower
+late in the day: one three-packet deck of the back_to_back bench, with the one-shot as it stood
+before its copy reset, took 20.2 CPU seconds at 17:38 and 25.2 at 20:27 on the same netlist,
+alone both times. The back_to_back bench and the longer harvest run add about 7 CPU minutes of
+the rise from the 131 CPU minutes of the previous design's CI run, and the zcd bench takes
+about 70% of the whole.
 
 Each bench's CPU time was measured with /usr/bin/time around `signoff sim` of that bench at the
 three corners, with the samples that its rows ask for, or at one corner for the benches without
 corners (`make bench_times` on this design, 2026-12-23, four benches at a time on 8 cores). The
 machine was loaded well beyond its cores while they ran, and the times read high against a quiet
-run: the ontime bench took 374 s there for its nine runs, and one of them (tt, vIN 0.40 V) took
-29 s alone. The model bench's typical run
-reached its 20-minute time-out in that load, after its 50 uW figures, so its time-out is now 40
-minutes and its typical run was timed again alone. The power stage and detector configurations
-were timed with `signoff run`. The make targets outside CI take about 122 CPU minutes
-(production_trim, on a loaded machine) and 13 CPU seconds (noise).
+run. The harvest bench reached its time-out at tt and slow_cold in that load, so its time-out is
+now 40 minutes, and it and the top_level bench (run there at every corner) were timed again
+alone. The power stage and detector configurations were timed with `signoff run`. The make
+targets outside CI take about 122 CPU minutes (production_trim, on a loaded machine) and 13 CPU
+seconds (noise).
 
 | bench | what it runs | CPU (s) |
 |---|---|---|
