@@ -16,7 +16,7 @@ STEP = 2e-9
 
 # The holdoff lasts up to three on-times, so EN must stay high this long for each packet after
 # the first, even at slow_cold with on-time code 2 (tE near 0.75 us).
-PAIR_ENABLE = 4.0e-6
+ENABLE_PER_PACKET = 4.0e-6
 SINGLE_ENABLE = 0.2e-6
 TAIL = 1.2e-6
 
@@ -84,7 +84,7 @@ def packet_deck(header_text, netlist, vin, ton_code, zcd_code, packets, gate, st
     EN low lets the packet in flight finish. The run ends shortly after the last packet asked
     for, or at the full length if that packet never ends.
     """
-    enable_width = SINGLE_ENABLE if packets == 1 else PAIR_ENABLE * (packets - 1)
+    enable_width = SINGLE_ENABLE if packets == 1 else ENABLE_PER_PACKET * (packets - 1)
     stop = ENABLE + enable_width + TAIL
     vectors = " ".join(["i(lcoil)", "v(xh.mn_on)", gate, *probes])
     return "\n".join([
