@@ -135,16 +135,16 @@ the likeliest cause found (doc/design_failures.rst, Benches).
 
 ## CPU time
 
-The whole of CI (`.ci/run` on a clean clone of f923bd1, with an empty HOME) took 219.8 CPU
-minutes (13042 s user, 143 s system) and 36 min on 8 cores, against the project's budget of
+The whole of CI (`.ci/run` on a clean clone of 65c78eb, with an empty HOME) took 209.3 CPU
+minutes (12414 s user, 146 s system) and 35 min 24 s on 8 cores, against the project's budget of
 160 CPU minutes (signoff/pending, ci_cpu_budget). It ended SIGNOFF PASS for harvester (47 of 47
-spec items, faults 3 of 3), power_stage and zcd, and every figure that it shares with the bench
-runs below is the same to the last digit. The plots come from that run. The machine ran slower
-late in the day: one three-packet deck of the back_to_back bench, with the one-shot as it stood
-before its copy reset, took 20.2 CPU seconds at 17:38 and 25.2 at 20:27 on the same netlist,
-alone both times. The back_to_back bench and the longer harvest run add about 7 CPU minutes of
-the rise from the 131 CPU minutes of the previous design's CI run, and the zcd bench takes
-about 70% of the whole.
+spec items, faults 3 of 3), power_stage and zcd. An earlier run on f923bd1, the same design,
+took 219.8 CPU minutes, and every figure that it shares with the bench runs below is the same to
+the last digit. The plots come from that run. The machine's speed moved through the day: one
+three-packet deck of the back_to_back bench, with the one-shot as it stood before its copy reset,
+took 20.2, 25.2 and 18.2 CPU seconds alone at 17:38, 20:27 and 20:31 on the same netlist. The
+back_to_back bench and the longer harvest run add about 7 CPU minutes of the rise from the 131
+CPU minutes of the previous design's CI run, and the zcd bench takes about 70% of the whole.
 
 Each bench's CPU time was measured with /usr/bin/time around `signoff sim` of that bench at the
 three corners, with the samples that its rows ask for, or at one corner for the benches without
